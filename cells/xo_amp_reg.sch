@@ -1,0 +1,117 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=xi}
+C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=vbp}
+C {devices/opin.sym} -400 -150 0 0 {name=p6 lab=vbcore}
+T {detector reference} 0 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mp2 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vg2}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {one iref} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Md2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=vg2}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vg2}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
+T {reference diode, the unit of the detector} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mpb W=2 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=vbp}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l11 lab=vgb}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l12 lab=vdd}
+T {l 20, about iref/5} 340 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mbr W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l13 lab=vgb}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l14 lab=vgb}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l15 lab=vg2}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l16 lab=vss}
+T {re-centring replica, source on vg2 like mrb} 340 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mrb W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l17 lab=dg}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=vgb}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l19 lab=vg2}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l20 lab=vss}
+T {1/95 of the replica, about 0.5 gohm, re-centres dg in 0.2 ms} 640 190 0 0 0.2 0.2 {}
+T {coupling} 0 380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cc model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l21 lab=xi}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l22 lab=dg}
+T {100 ff} 20 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=Cd model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 470 0 0 {name=l23 lab=dg}
+C {devices/lab_pin.sym} 300 530 0 0 {name=l24 lab=vss}
+T {divider, the detector sees about 0.28 of xi} 320 490 0 0 0.2 0.2 {}
+T {rectifier and filter} 0 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Md1a W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l25 lab=vpf}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l26 lab=dg}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l27 lab=d1a}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l28 lab=vss}
+T {four units in series, a quarter of the reference} 40 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Md1b W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l29 lab=d1a}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l30 lab=dg}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l31 lab=d1b}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Md1c W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l33 lab=d1b}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l34 lab=dg}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l35 lab=d1c}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=Md1d W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l37 lab=d1c}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l38 lab=dg}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=Mpf W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l42 lab=vpf}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l43 lab=vpf}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l44 lab=vdd}
+T {detector mirror diode} 340 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=Cf model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l45 lab=vpf}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l46 lab=vdd}
+T {1.8 pf, ripple filter, bottom plate on vdd} 620 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=Mpm W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l48 lab=vpf}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l49 lab=vbcore}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l50 lab=vdd}
+T {detector copy, subtracted from the core bias} 340 990 0 0 0.2 0.2 {}
+T {core bias} 900 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=Mpd W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l52 lab=vbcore}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l53 lab=vbcore}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l54 lab=vdd}
+T {core mirror diode, m2 is 8 of these} 940 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Ms1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l55 lab=vbcore}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l56 lab=vbn}
+C {devices/lab_pin.sym} 920 1030 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l58 lab=vss}
+T {one iref, 8 iref in the core at start-up} 940 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Ms2 W=2 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1170 0 1 {name=l59 lab=vbcore}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l60 lab=vbn}
+C {devices/lab_pin.sym} 920 1230 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 920 1200 0 1 {name=l62 lab=vss}
+T {l 10, offsets the detector's idle current} 940 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=Cbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 770 0 0 {name=l63 lab=vbcore}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=l64 lab=vdd}
+T {1.8 pf, second ripple pole} 1220 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1100 0 0 {name=Cw1 value=3f m=1}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l65 lab=dg}
+C {devices/lab_pin.sym} 1200 1130 0 0 {name=l66 lab=vss}
+T {wire load estimate} 1220 1090 0 0 0.2 0.2 {}

@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from hooxal import spice
+
+
+def test_values_take_the_last():
+    log = "iref_na = 25.1\nfoo bar\niref_na = 26.5\nrneg_kohm =  4.1e+02 at= 1e-3\n"
+    assert spice.values(log) == {"iref_na": 26.5, "rneg_kohm": 410.0}
+
+
+def test_check_finds_an_error():
+    with pytest.raises(spice.SimulationError):
+        spice.check("Error: unknown subckt: xdut\nrneg_kohm = 1\n", ["rneg_kohm"])
+
+
+def test_check_finds_a_failed_measure():
+    with pytest.raises(spice.SimulationError):
+        spice.check("meas tran vbcore failed!\n", [])
+
+
+def test_check_finds_a_missing_value():
+    with pytest.raises(spice.SimulationError):
+        spice.check("rneg_kohm = 1\n", ["rneg_kohm", "iref_na"])
+
+
+def test_check_refuses_garbled_numbers():
+    with pytest.raises(spice.SimulationError):
+        spice.check("iref_na = nan\n", ["iref_na"])
+
+
+def test_setup_needs_the_tool():
+    with pytest.raises(spice.SimulationError):
+        spice.Setup.from_environment({"SIGNOFF_DIR": "/tmp"})
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.array([[0, 1, 0, 2], [1e-6, 1.5, 1e-6, 2.5]]))
+    time, (first, second) = spice.read_table(path, 2)
+    assert list(time) == [0, 1e-6] and list(first) == [1, 1.5] and list(second) == [2, 2.5]
+
+
+def test_read_table_wrong_width(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.array([[0, 1, 0], [1e-6, 1.5, 1e-6]]))
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, 2)
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.txt", 2)
+
+
+def test_bank_schematic_matches_its_generator():
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    written = subprocess.run([sys.executable, str(root / "cells" / "xo_cap_bank.py")], capture_output=True, text=True, check=True)
+    assert written.stdout == (root / "cells" / "xo_cap_bank.sch").read_text()
