@@ -30,11 +30,18 @@ def crossings(time, value, level, rising=True):
 
 
 def frequency(time, value, level):
-    """Mean frequency over the whole periods between the first and last rising crossing."""
-    rises = crossings(time, value, level, rising=True)
-    if len(rises) < 2:
-        raise MeasureError("fewer than two rising edges")
-    return (len(rises) - 1) / (rises[-1] - rises[0])
+    """Mean frequency over whole periods, the mean of the rising-edge and the falling-edge estimates.
+
+    A slicing level or DC that drifts moves the two edges of a period in opposite directions, so
+    their mean cancels a linear drift that a single edge would read as a frequency error.
+    """
+    estimates = []
+    for rising in (True, False):
+        edges = crossings(time, value, level, rising=rising)
+        if len(edges) < 2:
+            raise MeasureError(f"fewer than two {'rising' if rising else 'falling'} edges")
+        estimates.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    return sum(estimates) / 2
 
 
 def ppm(measured, nominal):

@@ -2,14 +2,15 @@
 
 Run by the sign-off tool as a command bench, once per corner. It prints idd_ua, duty_pct,
 freq_error_ppm, xi_amplitude_mv, xo_min_mv, xi_min_mv, vbcore_drift_mv and envelope_rnet_pct,
-and exits non-zero when a simulation or a measure fails.
+xs_min_mv, and exits non-zero when a simulation or a measure fails. SIGNOFF_CODE and SIGNOFF_ESR,
+where a row sets them, choose the trim code and the crystal's ESR.
 """
 
 import math
 import sys
 
 import numpy as np
-from scipy import special
+from scipy import optimize, special
 
 from . import admittance, crystal, measure, spice
 
@@ -34,11 +35,11 @@ def trim_sources(code, level="{vdd}"):
     return "\n".join(lines)
 
 
-def operating_point(setup):
+def operating_point(setup, code):
     """Start-up bias at mid code, the reference checked, and the Y parameters of everything but the arm."""
     deck = setup.preamble("* osc: operating point and two-port admittance at start-up bias") + f"""
 Vdd vdd 0 {{vdd}}
-{trim_sources(CODE)}
+{trim_sources(code)}
 Xdut vdd 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal
 Cclk clk 0 50f
 Xboard xi xo vdd 0 board
@@ -88,7 +89,7 @@ print y12_re y12_im y22_re y22_im
 
 def regulator(setup, op, amplitude):
     """vbcore and the regulator's slow nodes with XI driven at one amplitude, XO held at its DC."""
-    stop = 1.5e-3
+    stop = 2.5e-3
     deck = setup.preamble(f"* osc: regulator open loop at {amplitude * 1e3:g} mV") + f"""
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vbn vbp xo_bias
@@ -114,25 +115,41 @@ meas tran dg_avg avg v(xreg.dg) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
     return {"vbcore": found["vbcore_avg"], "vpf": found["vpf_avg"], "dg": found["dg_avg"]}
 
 
-def core(setup, op, amplitude, vbcore, ratio):
-    """Large-signal transconductance at one amplitude and core bias, with XO's DC servoed to zero mean current."""
+def core(setup, op, amplitude, vbcore, ratio, previous):
+    """Large-signal transconductance at one amplitude and core bias, with XO's DC servoed to zero mean current.
+
+    Each run starts from the settled state of the previous amplitude (the operating point for the
+    first) and ramps to this one; a run that has not settled is continued from where it ended.
+    """
+    state = dict(previous)
+    for attempt in range(3):
+        found = _core_run(setup, op, amplitude, vbcore, ratio, state, f"core_{amplitude * 1e3:03.0f}_{attempt}")
+        if abs(found["ixo"]) <= 0.03 * found["idd"] and abs(found["xo_dc"] - found["xo_early"]) <= 10e-3:
+            return found
+        state = {"amplitude": amplitude, "vbcore": vbcore, "xo_dc": found["xo_dc"], "xg_dc": found["xg_dc"]}
+    raise spice.SimulationError(f"core at {amplitude:g} V: the XO servo has not settled "
+                                f"({found['ixo'] * 1e9:.2f} nA, {(found['xo_dc'] - found['xo_early']) * 1e3:.1f} mV)")
+
+
+def _core_run(setup, op, amplitude, vbcore, ratio, state, name):
     stop = OPEN_LOOP_STOP
-    name = f"core_{amplitude * 1e3:03.0f}"
     window = f"from={stop - 10 * PERIOD:.6e} to={stop:.6e}"
+    ramp = f"min(time/{RAMP}, 1)"
+    drive = f"({state['amplitude']} + ({amplitude} - {state['amplitude']})*{ramp})"
     deck = setup.preamble(f"* osc: core open loop at {amplitude * 1e3:g} mV") + f"""
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vbn vbp xo_bias
 Xcore vdd 0 xi xo vbn vbc xo_core
 Xboard xi xo vdd 0 board
-Bvbc vbc 0 V = {op['vbcore_dc']} + ({vbcore} - {op['vbcore_dc']})*min(time/{RAMP}, 1)
-Bxi xi 0 V = {op['xi_dc']} + {amplitude}*min(time/{RAMP}, 1)*sin(2*pi*{FREQ}*time)
-Bxo xob 0 V = v(ydc) - {ratio * amplitude}*min(time/{RAMP}, 1)*sin(2*pi*{FREQ}*time)
+Bvbc vbc 0 V = {state['vbcore']} + ({vbcore} - {state['vbcore']})*{ramp}
+Bxi xi 0 V = {op['xi_dc']} + {drive}*sin(2*pi*{FREQ}*time)
+Bxo xob 0 V = v(ydc) - {ratio}*{drive}*sin(2*pi*{FREQ}*time)
 Vmxo xob xo 0
 * the servo moves XO's DC until M1's mean current equals M2's
 Bservo ydc 0 I = {SERVO_GAIN}*i(Vmxo)
 Cservo ydc 0 1
-.ic v(ydc)={op['xo_dc']}
-.tran {PERIOD / 200:.6e} {stop:.6e} 0 {PERIOD / 200:.6e}
+.ic v(ydc)={state['xo_dc']} v(xcore.xg)={state['xg_dc']}
+.tran {PERIOD / 100:.6e} {stop:.6e} 0 {PERIOD / 100:.6e}
 .control
 run
 meas tran ixo avg i(Vmxo) {window}
@@ -148,9 +165,6 @@ wrdata {name}.txt v(xi) i(Vmxo)
 .endc
 """
     found = spice.run(setup, name, deck, ["ixo", "xo_dc", "xo_early", "xg_dc", "xs_dc", "xs_min", "idd"])
-    if abs(found["ixo"]) > 0.03 * found["idd"] or abs(found["xo_dc"] - found["xo_early"]) > 10e-3:
-        raise spice.SimulationError(f"core at {amplitude:g} V: the XO servo has not settled "
-                                    f"({found['ixo'] * 1e9:.2f} nA, {(found['xo_dc'] - found['xo_early']) * 1e3:.1f} mV)")
     time, (xi, current) = spice.read_table(setup.folder / f"{name}.txt", 2)
     last = time >= stop - 10 * PERIOD
     found["gm"] = measure.transconductance(time[last], xi[last], current[last], FREQ)
@@ -164,59 +178,77 @@ def xi_shift(amplitude, temp):
     return thermal * (math.log(special.i0e(x)) + x)
 
 
-def transient(setup, op, start, kick):
+def transient(setup, code, esr, start, kick):
     stop = CYCLES * PERIOD
     step = PERIOD / POINTS_PER_CYCLE
     ics = " ".join(f"v({node})={value:.6g}" for node, value in start.items())
     deck = setup.preamble("* osc: whole circuit from the describing-function equilibrium") + f"""
 Vdd vdd 0 {{vdd}}
-{trim_sources(CODE)}
+{trim_sources(code)}
 Xdut vdd 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal
 Cclk clk 0 50f
 Xboard xi xo vdd 0 board
-Xxtal xo xi crystal esr={crystal.ESR_MAX:g} kick={kick:.6g}
+Xxtal xo xi crystal esr={esr:g} kick={kick:.6g}
 .ic {ics}
 .options method=trap
-.save v(xi) v(xo) v(clk) v(xdut.vbcore) i(Vdd)
+.save v(xi) v(xo) v(clk) v(xdut.vbcore) v(xdut.xcore.xs) i(Vdd)
 .tran {step:.6e} {stop:.6e} 0 {step:.6e}
 .control
 run
-linearize v(xi) v(xo) v(clk) v(xdut.vbcore) i(Vdd)
-wrdata osc_tran.txt v(xi) v(xo) v(clk) v(xdut.vbcore) i(Vdd)
+linearize v(xi) v(xo) v(clk) v(xdut.vbcore) v(xdut.xcore.xs) i(Vdd)
+wrdata osc_tran.txt v(xi) v(xo) v(clk) v(xdut.vbcore) v(xdut.xcore.xs) i(Vdd)
 let ran = 1
 print ran
 .endc
 """
     spice.run(setup, "osc_tran", deck, ["ran"], minutes=25)
-    return spice.read_table(setup.folder / "osc_tran.txt", 5)
+    return spice.read_table(setup.folder / "osc_tran.txt", 6)
 
 
 def main():
     setup = spice.Setup.from_environment()
-    op, y = operating_point(setup)
+    code = int(spice.number(setup.params.get("code", CODE)))
+    esr = spice.number(setup.params.get("esr", crystal.ESR_MAX))
+    op, y = operating_point(setup, code)
     print(f"iref_na = {op['iref_na']:.4g}")
 
     start_rneg = admittance.arm_impedance(*y).real
-    v1 = admittance.xi_per_arm_current(*y)
-    v2 = v1 + admittance.arm_impedance(*y)
-    ratio = abs(v2 / v1)
+    # XO's swing against XI's at the transconductance that just pays the crystal's loss
+    gm_loss = optimize.brentq(lambda gm: admittance.arm_impedance(*admittance.with_transconductance(y, gm)).real
+                              - esr, 0.0, y[2].real)
+    y_loss = admittance.with_transconductance(y, gm_loss)
+    v1 = admittance.xi_per_arm_current(*y_loss)
+    ratio = abs((v1 + admittance.arm_impedance(*y_loss)) / v1)
     print(f"startup_rneg_kohm = {start_rneg / 1e3:.4g}")
     print(f"xo_xi_ratio = {ratio:.4g}")
 
     rows = []
+    previous = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]}
     for amplitude in AMPLITUDES:
         reg = regulator(setup, op, amplitude)
-        bench = core(setup, op, amplitude, reg["vbcore"], ratio)
+        bench = core(setup, op, amplitude, reg["vbcore"], ratio, previous)
+        previous = {"amplitude": amplitude, "vbcore": reg["vbcore"], "xo_dc": bench["xo_dc"], "xg_dc": bench["xg_dc"]}
         rneg = admittance.arm_impedance(*admittance.with_transconductance(y, bench["gm"])).real
         rows.append((amplitude, reg, bench, rneg))
         print(f"* A {amplitude * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
               f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V  "
               f"xs min {bench['xs_min']:.3f} V")
-        if rneg < crystal.ESR_MAX:
+        if rneg < esr:
             break
+
+    # one more point at the interpolated crossing, since the regulator bends the curve sharply
+    guess = measure.equilibrium([row[0] for row in rows], [row[3] for row in rows], esr)
+    lower = max((row for row in rows if row[0] < guess), key=lambda row: row[0])
+    reg = regulator(setup, op, guess)
+    bench = core(setup, op, guess, reg["vbcore"], ratio,
+                 {"amplitude": lower[0], "vbcore": lower[1]["vbcore"], "xo_dc": lower[2]["xo_dc"], "xg_dc": lower[2]["xg_dc"]})
+    rneg = admittance.arm_impedance(*admittance.with_transconductance(y, bench["gm"])).real
+    rows = sorted(rows + [(guess, reg, bench, rneg)], key=lambda row: row[0])
+    print(f"* A {guess * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
+          f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V")
     amplitudes = [row[0] for row in rows]
     resistances = [row[3] for row in rows]
-    target = measure.equilibrium(amplitudes, resistances, crystal.ESR_MAX)
+    target = measure.equilibrium(amplitudes, resistances, esr)
     print(f"model_amplitude_mv = {target * 1e3:.4g}")
 
     def at(key, source):
@@ -234,11 +266,11 @@ def main():
     y_target = admittance.with_transconductance(y, float(np.interp(target, amplitudes, [row[2]["gm"] for row in rows])))
     kick = target / abs(admittance.xi_per_arm_current(*y_target))
 
-    time, (xi, xo, clk, vbcore_wave, supply) = transient(setup, op, start, kick)
-    report(time, xi, xo, clk, vbcore_wave, supply, setup.vdd, vbcore)
+    time, (xi, xo, clk, vbcore_wave, xs, supply) = transient(setup, code, esr, start, kick)
+    report(time, xi, xo, clk, vbcore_wave, xs, supply, setup.vdd, vbcore, esr)
 
 
-def report(time, xi, xo, clk, vbcore_wave, supply, vdd, vbcore_start):
+def report(time, xi, xo, clk, vbcore_wave, xs, supply, vdd, vbcore_start, esr):
     stop = time[-1]
     last100 = time >= stop - 100 * PERIOD
     last200 = time >= stop - 200 * PERIOD
@@ -248,7 +280,7 @@ def report(time, xi, xo, clk, vbcore_wave, supply, vdd, vbcore_start):
     if len(rises) < 95:
         raise measure.MeasureError(f"only {len(rises)} clk edges in the last 100 cycles")
     window = (time >= rises[0]) & (time <= rises[-1])
-    idd = -np.trapz(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    idd = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
     freq = measure.frequency(time[last100], clk[last100], vdd / 2)
     duty = measure.duty_cycle(time[last100], clk[last100], vdd / 2)
     _, amplitudes = measure.cycle_amplitudes(time[last100], xi[last100], PERIOD)
@@ -260,8 +292,9 @@ def report(time, xi, xo, clk, vbcore_wave, supply, vdd, vbcore_start):
     print(f"xi_amplitude_mv = {np.mean(amplitudes) * 1e3:.5g}")
     print(f"xo_min_mv = {np.min(xo[last100]) * 1e3:.5g}")
     print(f"xi_min_mv = {np.min(xi[last100]) * 1e3:.5g}")
+    print(f"xs_min_mv = {np.min(xs[last100]) * 1e3:.5g}")
     print(f"vbcore_drift_mv = {(np.mean(vbcore_wave[last10]) - vbcore_start) * 1e3:.5g}")
-    print(f"envelope_rnet_pct = {rnet / crystal.ESR_MAX * 100:.5g}")
+    print(f"envelope_rnet_pct = {rnet / esr * 100:.5g}")
 
 
 if __name__ == "__main__":

@@ -58,6 +58,17 @@ class Setup:
         ])
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
+
+
+def number(word):
+    """A SPICE number such as 20k or 1.5meg."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf]?)[a-z]*\s*", str(word).lower())
+    if not match:
+        raise SimulationError(f"not a number: {word!r}")
+    return float(match[1]) * SCALES[match[2]]
+
+
 def values(text):
     """Every 'name = number' line of a log, the last one of each name."""
     found = {}

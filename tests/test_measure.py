@@ -23,6 +23,16 @@ class TestFrequency:
         time, value = sine(0.3, freq=32770.0)
         assert measure.frequency(time, value, 0.0) == pytest.approx(32770.0, rel=1e-6)
 
+    def test_drifting_offset_cancels(self):
+        # 10 mV of drift over 100 cycles on a 280 mV sine reads about 40 ppm on one edge alone
+        cycles = 100
+        time = np.linspace(0, cycles / FREQ, cycles * 400 + 1)
+        value = 0.28 * np.sin(2 * np.pi * FREQ * time) + 0.01 * time / time[-1]
+        rises = measure.crossings(time, value, 0.0, rising=True)
+        single = (len(rises) - 1) / (rises[-1] - rises[0])
+        assert abs(measure.ppm(single, FREQ)) > 20
+        assert measure.ppm(measure.frequency(time, value, 0.0), FREQ) == pytest.approx(0.0, abs=0.5)
+
     def test_ppm_sign(self):
         assert measure.ppm(32768.0 * (1 + 10e-6), 32768.0) == pytest.approx(10.0)
         assert measure.ppm(32768.0 * (1 - 10e-6), 32768.0) == pytest.approx(-10.0)

@@ -1,0 +1,193 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=xi}
+C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} -400 -480 0 0 {name=p5 lab=vbp}
+C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=clk}
+T {first stage} 0 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M4 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vbp}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=out1}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
+T {unit load, 25 na pull-up} 90 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=out1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=gate1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=tail1}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
+T {input, same size as replica M5} 90 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l9 lab=tail1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=vbn}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
+T {unit, with M3 caps pull-down at twice the load} 90 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l13 lab=tail1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=vbn}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l16 lab=vss}
+T {unit, second half of the 50 na tail} 90 390 0 0 0.2 0.2 {}
+T {replica} 500 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M8 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -230 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l18 lab=vbp}
+C {devices/lab_pin.sym} 520 -170 0 1 {name=l19 lab=trip}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l20 lab=vdd}
+T {copy of M4} 590 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M5 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l21 lab=trip}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l22 lab=trip}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l23 lab=tail2}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l24 lab=vss}
+T {copy of M1, diode sets the trip level} 590 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M6 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 170 0 1 {name=l25 lab=tail2}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l26 lab=vbn}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 520 200 0 1 {name=l28 lab=vss}
+T {copy of M2} 590 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M7 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 370 0 1 {name=l29 lab=tail2}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l30 lab=vbn}
+C {devices/lab_pin.sym} 520 430 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 520 400 0 1 {name=l32 lab=vss}
+T {copy of M3} 590 390 0 0 0.2 0.2 {}
+T {coupling and pseudo-resistor} 1000 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -230 0 1 {name=l33 lab=gate1}
+C {devices/lab_pin.sym} 1000 -170 0 1 {name=l34 lab=xi}
+T {200 ff, six times the gate1 load, bottom plate on xi} 1090 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M9 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l35 lab=trip}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l36 lab=pseudo}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l37 lab=pseudo}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l38 lab=pseudo}
+T {lvt, leaks 1 pa at tt and 0.3 na at ff} 1090 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 200 0 0 {name=M10 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l39 lab=gate1}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l40 lab=pseudo}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l41 lab=pseudo}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l42 lab=pseudo}
+T {same as M9, so the pair conducts alike both ways} 1090 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 400 0 0 {name=C2 m=1 value=2f}
+C {devices/lab_pin.sym} 1000 370 0 1 {name=l43 lab=gate1}
+C {devices/lab_pin.sym} 1000 430 0 1 {name=l44 lab=vss}
+T {wire estimate} 1090 390 0 0 0.2 0.2 {}
+T {starved schmitt trigger} 1500 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=M14 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -630 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l46 lab=vbp}
+C {devices/lab_pin.sym} 1520 -570 0 1 {name=l47 lab=starve_p}
+C {devices/lab_pin.sym} 1520 -600 0 1 {name=l48 lab=vdd}
+T {unit, one of three for 75 na} 1590 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=M15 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -630 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1880 -600 0 0 {name=l50 lab=vbp}
+C {devices/lab_pin.sym} 1920 -570 0 1 {name=l51 lab=starve_p}
+C {devices/lab_pin.sym} 1920 -600 0 1 {name=l52 lab=vdd}
+T {unit} 1990 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -600 0 0 {name=M16 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -630 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 2280 -600 0 0 {name=l54 lab=vbp}
+C {devices/lab_pin.sym} 2320 -570 0 1 {name=l55 lab=starve_p}
+C {devices/lab_pin.sym} 2320 -600 0 1 {name=l56 lab=vdd}
+T {unit} 2390 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=M20 W=0.42 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -430 0 1 {name=l57 lab=starve_p}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=l58 lab=out1}
+C {devices/lab_pin.sym} 1520 -370 0 1 {name=l59 lab=stack_p}
+C {devices/lab_pin.sym} 1520 -400 0 1 {name=l60 lab=vdd}
+T {short l, light load on out1} 1590 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -400 0 0 {name=M21 W=0.42 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -430 0 1 {name=l61 lab=stack_p}
+C {devices/lab_pin.sym} 1880 -400 0 0 {name=l62 lab=out1}
+C {devices/lab_pin.sym} 1920 -370 0 1 {name=l63 lab=out2}
+C {devices/lab_pin.sym} 1920 -400 0 1 {name=l64 lab=vdd}
+T {short l, light load on out1} 1990 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -400 0 0 {name=M22 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -430 0 1 {name=l65 lab=stack_p}
+C {devices/lab_pin.sym} 2280 -400 0 0 {name=l66 lab=out2}
+C {devices/lab_pin.sym} 2320 -370 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 2320 -400 0 1 {name=l68 lab=vdd}
+T {feedback, l 1 sets the hysteresis} 2390 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M17 W=0.42 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l69 lab=stack_n}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l70 lab=out1}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l71 lab=starve_n}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l72 lab=vss}
+T {short l, light load on out1} 1590 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=M18 W=0.42 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -30 0 1 {name=l73 lab=out2}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l74 lab=out1}
+C {devices/lab_pin.sym} 1920 30 0 1 {name=l75 lab=stack_n}
+C {devices/lab_pin.sym} 1920 0 0 1 {name=l76 lab=vss}
+T {short l, light load on out1} 1990 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=M19 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l78 lab=out2}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l79 lab=stack_n}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l80 lab=vss}
+T {feedback, l 1 sets the hysteresis} 2390 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M11 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l81 lab=starve_n}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l82 lab=vbn}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l84 lab=vss}
+T {unit, one of three for 75 na} 1590 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=M12 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l85 lab=starve_n}
+C {devices/lab_pin.sym} 1880 200 0 0 {name=l86 lab=vbn}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1920 200 0 1 {name=l88 lab=vss}
+T {unit} 1990 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M13 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 170 0 1 {name=l89 lab=starve_n}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l90 lab=vbn}
+C {devices/lab_pin.sym} 2320 230 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 2320 200 0 1 {name=l92 lab=vss}
+T {unit} 2390 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 400 0 0 {name=C3 m=1 value=1f}
+C {devices/lab_pin.sym} 1500 370 0 1 {name=l93 lab=out1}
+C {devices/lab_pin.sym} 1500 430 0 1 {name=l94 lab=vss}
+T {wire estimate} 1590 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 400 0 0 {name=C4 m=1 value=1f}
+C {devices/lab_pin.sym} 1900 370 0 1 {name=l95 lab=out2}
+C {devices/lab_pin.sym} 1900 430 0 1 {name=l96 lab=vss}
+T {wire estimate} 1990 390 0 0 0.2 0.2 {}
+T {long-l inverter and output} 2800 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=M24 W=1.26 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -230 0 1 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 2780 -200 0 0 {name=l98 lab=out2}
+C {devices/lab_pin.sym} 2820 -170 0 1 {name=l99 lab=out3}
+C {devices/lab_pin.sym} 2820 -200 0 1 {name=l100 lab=vdd}
+T {three times M23 to lift the threshold} 2890 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M23 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l101 lab=out3}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l102 lab=out2}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l104 lab=vss}
+T {long l limits crowbar on slow out2} 2890 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -200 0 0 {name=M26 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -230 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 3280 -200 0 0 {name=l106 lab=out3}
+C {devices/lab_pin.sym} 3320 -170 0 1 {name=l107 lab=clk}
+C {devices/lab_pin.sym} 3320 -200 0 1 {name=l108 lab=vdd}
+T {small, still 50 ff in 5 ns} 3390 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=M25 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -30 0 1 {name=l109 lab=clk}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l110 lab=out3}
+C {devices/lab_pin.sym} 3320 30 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 3320 0 0 1 {name=l112 lab=vss}
+T {small, still 50 ff in 5 ns} 3390 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2800 400 0 0 {name=C5 m=1 value=1f}
+C {devices/lab_pin.sym} 2800 370 0 1 {name=l113 lab=out3}
+C {devices/lab_pin.sym} 2800 430 0 1 {name=l114 lab=vss}
+T {wire estimate} 2890 390 0 0 0.2 0.2 {}

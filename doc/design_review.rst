@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and again by a second reading of the plan and
+the specification. Each fault below was found with a concrete failing case. The table gives the
+fix that the first-cut circuit carries, or the reason for none, and the test or run that covers it.
+A row still open names the entry of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gate DC falls with amplitude, because M2 fixes M1's mean current. With Rf straight from
+       XO, XO's trough reaches about -0.15 V at fast_hot and M1 is in triode at its current peak.
+     - high
+     - An nfet source follower on XO drives Rf, and Rf is a pmos in weak inversion whose own
+       rectification lifts the follower output above the gate DC as the amplitude grows. The gate
+       is AC-coupled from XI through a MIM, so no junction touches it. The pad ESD diodes
+       (100 um2 each) are in every bench.
+     - osc prints ``xo_min_mv``, ``xi_min_mv`` and ``xs_min_mv`` at every corner, and the project
+       rows ``xo_headroom`` and ``follower_headroom`` hold XO and the follower output at fast_hot,
+       code 0 and a 20 kohm crystal.
+   * - 2
+     - An off bank branch pulled to vdd through a conducting pfet of a few Mohm is half on at
+       32 kHz, adds 160 kohm of loss at code 0 and breaks the trim span and step.
+     - high
+     - The off bottom plate is held near vdd by a pfet of about 10 pA, disabled while the branch
+       is on, which is about 4 Gohm at fast_hot. The switch junction stays reverse-biased by at
+       least 1.17 V at 450 mV peak.
+     - ``benches/bank_ac.sp`` (C and G per code); the rows ``trim_range`` and ``trim_step`` wait
+       for the model bench (``model-bench`` in the pending list).
+   * - 3
+     - The production procedure misses 2 ppm when its second correction uses the typical pulling
+       model: about 1% of 1000 crystals fall outside.
+     - high
+     - Not built yet. The procedure must rescale C1 from the slope between its two readings
+       before rounding to the nearest code, and its unit test must use the crystal at -14.5 ppm
+       with C1 +19% and C0 -20%.
+     - ``production-procedure`` in the pending list; rows ``residual_low`` and ``residual_high``.
+   * - 4
+     - The Pierce formula without the (gm C3)^2 term reads 9 to 17% high, which alone breaks
+       the 15% agreement row.
+     - medium
+     - The osc bench uses the full two-node admittance of the whole netlist, taken by AC at
+       start-up bias, and replaces only the real part of y21 by the large-signal transconductance.
+     - ``tests/test_admittance.py`` checks the admittance against the closed form with the
+       (gm C3)^2 term; ``model_agreement`` waits for the model bench.
+   * - 5
+     - A transient started at the operating point cannot settle in 300 cycles, because the
+       envelope time constant is about 0.5 s.
+     - medium
+     - osc starts the transient at the describing-function equilibrium, with the arm current,
+       the gate DC, XO's DC, vbcore and the regulator's filter nodes set from the open-loop
+       benches, and runs 1000 points a cycle.
+     - osc prints ``envelope_rnet_pct`` and ``vbcore_drift_mv``; the project row
+       ``envelope_settled`` holds the net resistance within 10% of the ESR.
+   * - 6
+     - A detector that reads XI's absolute level is nearly blind, and one that re-centres slowly
+       puts a right-half-plane zero in the loop.
+     - high
+     - The detector is AC-coupled to XI through a capacitive divider, and its gate re-centres
+       through an nmos resistance biased from the reference, about 0.2 ms.
+     - the regulator's open-loop bench inside osc; ``amplitude_loop_stability`` waits for the
+       model bench.
+   * - 7
+     - With the crystal's temperature coefficient in the transistor benches, the crystal alone
+       is -56 to -88 ppm at 70 C and the function row fails for a reason outside the circuit.
+     - high
+     - The transistor benches use the crystal at its 25 C values; the coefficient belongs to the
+       model only.
+     - ``function``, ``function_typical``.
+   * - 8
+     - Start-up counted in small-signal time constants ignores the fall of the large-signal Gm;
+       130 nA of start-up bias gives 1.006 s.
+     - medium
+     - The core starts at eight times the reference current (about 200 nA), which the regulator
+       removes.
+     - ``rneg`` and osc's ``startup_rneg_kohm``; ``startup_time`` waits for the model bench.
+   * - 9
+     - A code change while running steps XI and XO by 0.4 to 0.6 V, M1 cuts off and the squarer
+       loses edges.
+     - medium
+     - Each switch gate is driven by a current-starved inverter, with edges of 2 to 7.5 us.
+     - ``code-step-bench`` in the pending list (32 to 24 and 31 to 32 at fast_hot, settle time
+       and lost edges).
+   * - 10
+     - The pad's ESD diode conducts at XI's trough when hot: at -0.3 V a 100 um2 kit ESD diode
+       carries about 60 nA at fast_hot, which would take over the gate bias.
+     - high
+     - XI is AC-coupled to M1's gate, and the pad has its own DC, about 0.7 to 0.95 V, set
+       through a weak-inversion pmos resistance from a level one Vsg below vdd. The trough stays
+       several hundred mV above vss. The ESD diodes (kit ESD diode models, 100 um2) are in every
+       bench, the open-loop ones too.
+     - osc's ``xi_min_mv`` and the project row ``pad_trough``.
+   * - 11
+     - The follower cannot take its output below vss, so at fast_hot, code 0 and 20 kohm the
+       gate DC that M1 needs may be out of its reach.
+     - high
+     - The pmos Rf's rectification puts the follower output about UT ln I0(A/UT) above the gate
+       DC, so the follower never has to reach the gate's low DC. The amplitude is set near
+       280 mV at typical.
+     - osc's ``xs_min_mv`` in the project row ``follower_headroom`` (at least 50 mV), run at
+       fast_hot, code 0 and a 20 kohm crystal.
