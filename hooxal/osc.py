@@ -19,6 +19,7 @@ PERIOD = 1 / FREQ
 CODE = 32
 AMPLITUDES = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
 SERVO_GAIN = 2.5e9
+REFINE = 3
 RAMP = 2e-3
 OPEN_LOOP_STOP = 5e-3
 CYCLES = 300
@@ -88,8 +89,27 @@ print y12_re y12_im y22_re y22_im
 
 
 def regulator(setup, op, amplitude):
-    """vbcore and the regulator's slow nodes with XI driven at one amplitude, XO held at its DC."""
+    """vbcore and the regulator's slow nodes with XI driven at one amplitude, XO held at its DC.
+
+    A run that has not settled is continued from the state it ended in.
+    """
+    state = None
+    for attempt in range(4):
+        found = _regulator_run(setup, op, amplitude, state, f"regulator_{amplitude * 1e3:03.0f}_{attempt}")
+        state = {"vbcore": found["vbcore_avg"], "vpf": found["vpf_avg"], "dg": found["dg_avg"]}
+        if abs(found["vbcore_avg"] - found["vbcore_early"]) <= 2e-3:
+            return state
+    raise spice.SimulationError(f"regulator at {amplitude:g} V: vbcore still moving by "
+                                f"{(found['vbcore_avg'] - found['vbcore_early']) * 1e3:.1f} mV")
+
+
+def _regulator_run(setup, op, amplitude, state, name):
     stop = 2.5e-3
+    if state is None:
+        drive, ics = f"{amplitude}*min(time/0.3m, 1)", ""
+    else:
+        drive = f"{amplitude}"
+        ics = f".ic v(vbcore)={state['vbcore']} v(xreg.vpf)={state['vpf']} v(xreg.dg)={state['dg']}"
     deck = setup.preamble(f"* osc: regulator open loop at {amplitude * 1e3:g} mV") + f"""
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vbn vbp xo_bias
@@ -97,8 +117,9 @@ Xreg vdd 0 xi vbn vbp vbcore xo_amp_reg
 Xcore vdd 0 xi xo vbn vbcore xo_core
 Xboard xi xo vdd 0 board
 Vxo xo 0 {op['xo_dc']}
-Bxi xis 0 V = {op['xi_dc']} + {amplitude}*min(time/0.3m, 1)*sin(2*pi*{FREQ}*time)
+Bxi xis 0 V = {op['xi_dc']} + {drive}*sin(2*pi*{FREQ}*time)
 Rxi xis xi 1k
+{ics}
 .tran {PERIOD / 100:.6e} {stop:.6e} 0 {PERIOD / 100:.6e}
 .control
 run
@@ -108,11 +129,7 @@ meas tran vpf_avg avg v(xreg.vpf) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 meas tran dg_avg avg v(xreg.dg) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 .endc
 """
-    found = spice.run(setup, f"regulator_{amplitude * 1e3:03.0f}", deck, ["vbcore_avg", "vbcore_early", "vpf_avg", "dg_avg"])
-    if abs(found["vbcore_avg"] - found["vbcore_early"]) > 2e-3:
-        raise spice.SimulationError(f"regulator at {amplitude:g} V: vbcore still moving by "
-                                    f"{(found['vbcore_avg'] - found['vbcore_early']) * 1e3:.1f} mV")
-    return {"vbcore": found["vbcore_avg"], "vpf": found["vpf_avg"], "dg": found["dg_avg"]}
+    return spice.run(setup, name, deck, ["vbcore_avg", "vbcore_early", "vpf_avg", "dg_avg"])
 
 
 def core(setup, op, amplitude, vbcore, ratio, previous):
@@ -236,16 +253,24 @@ def main():
         if rneg < esr:
             break
 
-    # one more point at the interpolated crossing, since the regulator bends the curve sharply
-    guess = measure.equilibrium([row[0] for row in rows], [row[3] for row in rows], esr)
-    lower = max((row for row in rows if row[0] < guess), key=lambda row: row[0])
-    reg = regulator(setup, op, guess)
-    bench = core(setup, op, guess, reg["vbcore"], ratio,
-                 {"amplitude": lower[0], "vbcore": lower[1]["vbcore"], "xo_dc": lower[2]["xo_dc"], "xg_dc": lower[2]["xg_dc"]})
-    rneg = admittance.arm_impedance(*admittance.with_transconductance(y, bench["gm"])).real
-    rows = sorted(rows + [(guess, reg, bench, rneg)], key=lambda row: row[0])
-    print(f"* A {guess * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
-          f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V")
+    # points at the interpolated crossing, since the regulator bends the curve sharply
+    for _ in range(REFINE):
+        amplitudes = [row[0] for row in rows]
+        resistances = [row[3] for row in rows]
+        guess = measure.equilibrium(amplitudes, resistances, esr)
+        upper = min(row[0] for row in rows if row[0] > guess)
+        lower = max((row for row in rows if row[0] < guess), key=lambda row: row[0])
+        # keep each new point inside the bracket, so that a knee in the curve still closes it
+        guess = min(max(guess, lower[0] + 0.1 * (upper - lower[0])), upper - 0.1 * (upper - lower[0]))
+        reg = regulator(setup, op, guess)
+        bench = core(setup, op, guess, reg["vbcore"], ratio,
+                     {"amplitude": lower[0], "vbcore": lower[1]["vbcore"], "xo_dc": lower[2]["xo_dc"], "xg_dc": lower[2]["xg_dc"]})
+        rneg = admittance.arm_impedance(*admittance.with_transconductance(y, bench["gm"])).real
+        rows = sorted(rows + [(guess, reg, bench, rneg)], key=lambda row: row[0])
+        print(f"* A {guess * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
+              f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V")
+        if abs(rneg - esr) < 0.2 * esr:
+            break
     amplitudes = [row[0] for row in rows]
     resistances = [row[3] for row in rows]
     target = measure.equilibrium(amplitudes, resistances, esr)
