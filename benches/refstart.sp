@@ -94,17 +94,9 @@ set after = 2m
 let stop = $rampv + $after
 tran 0.1u $&stop 0 1u
 
-* settling
-* the first sample inside the band after the last one outside it, or the
-* whole run after the ramp where the current never settles
-let band = abs(i(vmeter) - $final) gt 0.02*$final
-let tlast = vecmax(band*time)
-let tnext = vecmin(time + (time le tlast))
-let late = tnext - $rampv
-let settle_ms = (late + abs(late))/2*1e3
-if tnext ge 1
-  let settle_ms = $after*1e3
-end
-print settle_ms
+* the post script takes the settling time from this waveform
+let ramp_end_s = $rampv
+print ramp_end_s
+wrdata refstart_wave.txt i(vmeter)
 .endc
 .end

@@ -79,15 +79,33 @@ C {devices/lab_pin.sym} 320 830 0 1 {name=l43 lab=vpf}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l44 lab=vdd}
 T {detector mirror diode} 340 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=Cf model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 770 0 0 {name=l45 lab=vpf}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l45 lab=vpm}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l46 lab=vdd}
-T {1.8 pf, ripple filter, bottom plate on vdd} 620 790 0 0 0.2 0.2 {}
+T {1.8 pf with mfr, about 1 ms, bottom plate on vdd} 620 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=Mpm W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l48 lab=vpf}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l48 lab=vpm}
 C {devices/lab_pin.sym} 320 1030 0 1 {name=l49 lab=vbcore}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l50 lab=vdd}
 T {detector copy, subtracted from the core bias} 340 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=Mgr W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=l67 lab=vpf}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l68 lab=vgf}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=l69 lab=vgf}
+C {devices/lab_pin.sym} 320 1400 0 1 {name=l70 lab=vpf}
+T {filter replica, lvt for headroom at 1.62 v} 340 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=Mgs W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l71 lab=vgf}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l72 lab=vbn}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l74 lab=vss}
+T {l 20, about iref/10} 340 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=Mfr W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1370 0 1 {name=l75 lab=vpf}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l76 lab=vgf}
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l77 lab=vpm}
+C {devices/lab_pin.sym} 620 1400 0 1 {name=l78 lab=vpf}
+T {1/76 of the replica, about 0.7 gohm, keeps the detector ripple off vbcore} 640 1390 0 0 0.2 0.2 {}
 T {core bias} 900 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=Mpd W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l51 lab=vdd}
@@ -101,12 +119,12 @@ C {devices/lab_pin.sym} 880 1000 0 0 {name=l56 lab=vbn}
 C {devices/lab_pin.sym} 920 1030 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l58 lab=vss}
 T {one iref, 8 iref in the core at start-up} 940 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Ms2 W=2 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Ms2 W=2 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l59 lab=vbcore}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l60 lab=vbn}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l62 lab=vss}
-T {l 10, offsets the detector's idle current} 940 1190 0 0 0.2 0.2 {}
+T {l 5, offsets the detector's idle current and the filter replica} 940 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=Cbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l63 lab=vbcore}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l64 lab=vdd}

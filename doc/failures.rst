@@ -40,3 +40,57 @@ A measure named after a node
 In the regulator's open-loop bench a measure named ``vbcore`` made a vector that the next measure
 of ``v(vbcore)`` read instead of the node, and the drift check saw 889 mV. Measures in the benches
 now carry names that are not node names.
+
+A drifting slicing level read as a frequency error
+--------------------------------------------------
+
+The first whole-circuit run at tt read the clock 75.7 ppm high on rising edges, against the
+function rows' 50 ppm, although XI's own rising and falling edges put the crystal near -13 ppm.
+XI's DC was still moving by about 8 mV in the last 100 cycles, because the transient starts it
+from an estimate, and the squarer's input follows XI's DC through its coupling capacitor for
+tens of milliseconds at tt. A slicing level that moves shifts the rising edges one way and the
+falling edges the other. The frequency measure now averages the rising-edge and the falling-edge
+estimates over the same window, which cancels a linear drift; the same run then reads -19.3 ppm.
+The squarer's slow re-centring itself is still open: its input pseudo-resistor is a pair of lvt
+pfets that leak about 1 pA at tt, so its input re-centres in about 30 ms at tt and about 1 s at
+slow_cold.
+
+Open-loop benches that had not settled
+--------------------------------------
+
+At slow_cold the regulator's open-loop bench still moved by 7.9 mV in its last cycles at 300 mV,
+and at fast_hot the whole-circuit envelope grew at 35% of the ESR, because the equilibrium had
+been interpolated across a 100 mV step where the regulator cuts the core off sharply. Both
+open-loop benches now continue a run that has not settled from the state it ended in, and the
+equilibrium is refined by up to three more points inside the bracket.
+
+Plan figures against simulation
+-------------------------------
+
+The plan's figures were estimates; where the schematic simulation disagrees, the circuit follows
+the simulation and no limit moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plan
+     - Simulation (schematic, tt unless named)
+   * - Beta-multiplier resistor for 25 nA a branch
+     - about 3 Mohm
+     - 3.5 Mohm (four 118 um segments of res_xhigh_po_0p35), refstart
+   * - Reference current in a unit mirror
+     - 25 nA
+     - 30.8 nA, a unit mirror with its drain at vdd carries about 24% more than the branch (refstart)
+   * - Negative resistance at start-up, code 63
+     - 273 kohm at tt, at least 180 kohm at slow_cold
+     - 258 kohm at tt, 187 kohm at slow_cold (rneg)
+   * - XI amplitude
+     - 300 mV at 27 C, 340 mV at 70 C
+     - 280 mV at tt, 240 mV at slow_cold, 335 mV at fast_hot (osc's describing function)
+   * - Steady supply current
+     - 230 nA
+     - 280 nA (osc transient)
+   * - Mid-code frequency error of the nominal crystal
+     - about -11 ppm
+     - -19 ppm (osc transient)

@@ -1,8 +1,8 @@
 """The circuit seen by the crystal's motional arm, as a two-node admittance.
 
-Node 1 is XI, node 2 is XO. Y holds every linear part of the macro, the board and C0,
-taken by AC at start-up bias; the core's transconductance sits in y21. A large-signal
-transconductance Gm replaces the small-signal real part of y21.
+Node 1 is XI, node 2 is XO. Y holds the macro, the board and C0, taken by AC. At start-up bias
+the core's small-signal transconductance sits in y21; in oscillation the passive network's Y
+(the core carrying no current) gets the core's large-signal in-phase current added to y21.
 """
 
 import numpy as np
@@ -25,10 +25,10 @@ def xi_per_arm_current(y11, y12, y21, y22):
     return v1
 
 
-def with_transconductance(y, gm):
-    """The Y parameters with the real part of y21 set to a large-signal transconductance."""
-    y11, y12, y21, y22 = y
-    return y11, y12, complex(gm, np.imag(y21)), y22
+def with_core_current(passive, gm):
+    """The passive network's Y parameters with the core's in-phase current per volt of XI added to y21."""
+    y11, y12, y21, y22 = passive
+    return y11, y12, y21 + gm, y22
 
 
 def pierce(gm, c1, c2, c3, omega):

@@ -60,6 +60,17 @@ def duty_cycle(time, value, level):
     return 100 * np.sum(inside - rises[:-1]) / (rises[-1] - rises[0])
 
 
+def mean_between(time, value, start, end):
+    """Time average of value from start to end, by the trapezoid rule."""
+    time, value = _series(time, value)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the window")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def cycle_amplitudes(time, value, period):
     """Half the peak-to-peak value in each whole period from the start; with the centre time of each."""
     time, value = _series(time, value)

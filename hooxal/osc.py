@@ -1,10 +1,4 @@
-"""The osc bench: open-loop core and regulator, the describing function, then the whole circuit.
-
-Run by the sign-off tool as a command bench, once per corner. It prints idd_ua, duty_pct,
-freq_error_ppm, xi_amplitude_mv, xo_min_mv, xi_min_mv, vbcore_drift_mv and envelope_rnet_pct,
-xs_min_mv, and exits non-zero when a simulation or a measure fails. SIGNOFF_CODE and SIGNOFF_ESR,
-where a row sets them, choose the trim code and the crystal's ESR.
-"""
+"""The osc command bench: open-loop core and regulator, their describing function, then the whole circuit."""
 
 import math
 import sys
@@ -36,15 +30,21 @@ def trim_sources(code, level="{vdd}"):
     return "\n".join(lines)
 
 
-def operating_point(setup, code):
-    """Start-up bias at mid code, the reference checked, and the Y parameters of everything but the arm."""
-    deck = setup.preamble("* osc: operating point and two-port admittance at start-up bias") + f"""
+def operating_point(setup, code, core_off=False):
+    """Start-up bias, the reference checked, and the Y parameters of everything but the arm.
+
+    With core_off, vbcore is held at vdd so that M1 and M2 carry no current: the Y parameters are
+    then those of the passive network, to which the core's large-signal current is added.
+    """
+    hold = "Voff xdut.vbcore 0 {vdd}" if core_off else ""
+    deck = setup.preamble("* osc: operating point and two-port admittance") + f"""
 Vdd vdd 0 {{vdd}}
 {trim_sources(code)}
 Xdut vdd 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal
 Cclk clk 0 50f
 Xboard xi xo vdd 0 board
 Xc0 xo xi crystal_static
+{hold}
 Vprobe vdd probe 0
 XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vs1 g1 0 dc 0 ac 1
@@ -83,7 +83,7 @@ print y12_re y12_im y22_re y22_im
 """
     names = ["iref_na", "idd_na", "xi_dc", "xo_dc", "xg_dc", "vbcore_dc", "vpf_dc", "dg_dc"]
     names += [f"y{pair}_{part}" for pair in ("11", "21", "12", "22") for part in ("re", "im")]
-    found = spice.run(setup, "op", deck, names)
+    found = spice.run(setup, "passive" if core_off else "op", deck, names)
     y = tuple(complex(found[f"y{pair}_re"], found[f"y{pair}_im"]) for pair in ("11", "12", "21", "22"))
     return found, y
 
@@ -96,7 +96,7 @@ def regulator(setup, op, amplitude):
     state = None
     for attempt in range(4):
         found = _regulator_run(setup, op, amplitude, state, f"regulator_{amplitude * 1e3:03.0f}_{attempt}")
-        state = {"vbcore": found["vbcore_avg"], "vpf": found["vpf_avg"], "dg": found["dg_avg"]}
+        state = {"vbcore": found["vbcore_avg"], "vpf": found["vpf_avg"], "vpm": found["vpm_avg"], "dg": found["dg_avg"]}
         if abs(found["vbcore_avg"] - found["vbcore_early"]) <= 2e-3:
             return state
     raise spice.SimulationError(f"regulator at {amplitude:g} V: vbcore still moving by "
@@ -109,7 +109,7 @@ def _regulator_run(setup, op, amplitude, state, name):
         drive, ics = f"{amplitude}*min(time/0.3m, 1)", ""
     else:
         drive = f"{amplitude}"
-        ics = f".ic v(vbcore)={state['vbcore']} v(xreg.vpf)={state['vpf']} v(xreg.dg)={state['dg']}"
+        ics = f".ic v(vbcore)={state['vbcore']} v(xreg.vpm)={state['vpm']} v(xreg.dg)={state['dg']}"
     deck = setup.preamble(f"* osc: regulator open loop at {amplitude * 1e3:g} mV") + f"""
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vbn vbp xo_bias
@@ -126,10 +126,11 @@ run
 meas tran vbcore_avg avg v(vbcore) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 meas tran vbcore_early avg v(vbcore) from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
 meas tran vpf_avg avg v(xreg.vpf) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
+meas tran vpm_avg avg v(xreg.vpm) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 meas tran dg_avg avg v(xreg.dg) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 .endc
 """
-    return spice.run(setup, name, deck, ["vbcore_avg", "vbcore_early", "vpf_avg", "dg_avg"])
+    return spice.run(setup, name, deck, ["vbcore_avg", "vbcore_early", "vpf_avg", "vpm_avg", "dg_avg"])
 
 
 def core(setup, op, amplitude, vbcore, ratio, previous):
@@ -231,9 +232,10 @@ def main():
 
     start_rneg = admittance.arm_impedance(*y).real
     # XO's swing against XI's at the transconductance that just pays the crystal's loss
-    gm_loss = optimize.brentq(lambda gm: admittance.arm_impedance(*admittance.with_transconductance(y, gm)).real
+    _, passive = operating_point(setup, code, core_off=True)
+    gm_loss = optimize.brentq(lambda gm: admittance.arm_impedance(*admittance.with_core_current(passive, gm)).real
                               - esr, 0.0, y[2].real)
-    y_loss = admittance.with_transconductance(y, gm_loss)
+    y_loss = admittance.with_core_current(passive, gm_loss)
     v1 = admittance.xi_per_arm_current(*y_loss)
     ratio = abs((v1 + admittance.arm_impedance(*y_loss)) / v1)
     print(f"startup_rneg_kohm = {start_rneg / 1e3:.4g}")
@@ -245,7 +247,7 @@ def main():
         reg = regulator(setup, op, amplitude)
         bench = core(setup, op, amplitude, reg["vbcore"], ratio, previous)
         previous = {"amplitude": amplitude, "vbcore": reg["vbcore"], "xo_dc": bench["xo_dc"], "xg_dc": bench["xg_dc"]}
-        rneg = admittance.arm_impedance(*admittance.with_transconductance(y, bench["gm"])).real
+        rneg = admittance.arm_impedance(*admittance.with_core_current(passive, bench["gm"])).real
         rows.append((amplitude, reg, bench, rneg))
         print(f"* A {amplitude * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
               f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V  "
@@ -265,7 +267,7 @@ def main():
         reg = regulator(setup, op, guess)
         bench = core(setup, op, guess, reg["vbcore"], ratio,
                      {"amplitude": lower[0], "vbcore": lower[1]["vbcore"], "xo_dc": lower[2]["xo_dc"], "xg_dc": lower[2]["xg_dc"]})
-        rneg = admittance.arm_impedance(*admittance.with_transconductance(y, bench["gm"])).real
+        rneg = admittance.arm_impedance(*admittance.with_core_current(passive, bench["gm"])).real
         rows = sorted(rows + [(guess, reg, bench, rneg)], key=lambda row: row[0])
         print(f"* A {guess * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
               f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V")
@@ -284,11 +286,11 @@ def main():
         "xdut.xcore.xg": at("xg_dc", 2),
         "xo": at("xo_dc", 2),
         "xdut.vbcore": vbcore,
-        "xdut.xreg.vpf": at("vpf", 1),
+        "xdut.xreg.vpm": at("vpm", 1),
         "xdut.xreg.dg": at("dg", 1),
         "xi": op["xi_dc"] - xi_shift(target, setup.temp),
     }
-    y_target = admittance.with_transconductance(y, float(np.interp(target, amplitudes, [row[2]["gm"] for row in rows])))
+    y_target = admittance.with_core_current(passive, float(np.interp(target, amplitudes, [row[2]["gm"] for row in rows])))
     kick = target / abs(admittance.xi_per_arm_current(*y_target))
 
     time, (xi, xo, clk, vbcore_wave, xs, supply) = transient(setup, code, esr, start, kick)
@@ -304,8 +306,7 @@ def report(time, xi, xo, clk, vbcore_wave, xs, supply, vdd, vbcore_start, esr):
     rises = measure.crossings(time[last100], clk[last100], vdd / 2, rising=True)
     if len(rises) < 95:
         raise measure.MeasureError(f"only {len(rises)} clk edges in the last 100 cycles")
-    window = (time >= rises[0]) & (time <= rises[-1])
-    idd = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    idd = -measure.mean_between(time, supply, rises[0], rises[-1])
     freq = measure.frequency(time[last100], clk[last100], vdd / 2)
     duty = measure.duty_cycle(time[last100], clk[last100], vdd / 2)
     _, amplitudes = measure.cycle_amplitudes(time[last100], xi[last100], PERIOD)

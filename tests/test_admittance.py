@@ -37,8 +37,10 @@ class TestArmImpedance:
         v2 = admittance.xi_per_arm_current(*pierce_y(4e-6, 12e-12, 6e-12, 2.1e-12))
         assert abs(v1) > 1.5 * abs(v2)
 
-    def test_with_transconductance_keeps_the_reactive_part(self):
-        y = pierce_y(5e-6, 8e-12, 16e-12, 2.1e-12)
-        changed = admittance.with_transconductance(y, 1e-6)
-        assert changed[2] == pytest.approx(complex(1e-6, y[2].imag))
-        assert changed[0] == y[0] and changed[1] == y[1] and changed[3] == y[3]
+    def test_core_current_adds_to_the_passive_network(self):
+        passive = pierce_y(0.0, 8e-12, 16e-12, 2.1e-12)
+        full = admittance.with_core_current(passive, 1e-6)
+        assert full[2] == pytest.approx(passive[2] + 1e-6)
+        assert full[0] == passive[0] and full[1] == passive[1] and full[3] == passive[3]
+        assert admittance.arm_impedance(*full).real == pytest.approx(
+            admittance.pierce(1e-6, 8e-12, 16e-12, 2.1e-12, OMEGA), rel=1e-9)

@@ -183,3 +183,20 @@ class TestEquilibrium:
     def test_garbled_fails(self):
         with pytest.raises(measure.MeasureError):
             measure.equilibrium([0.1, 0.2], [np.nan, 10e3], 30e3)
+
+
+class TestMeanBetween:
+    def test_ramp(self):
+        time = np.linspace(0, 1e-3, 1001)
+        assert measure.mean_between(time, 2 * time / 1e-3, 0.0, 1e-3) == pytest.approx(1.0)
+        assert measure.mean_between(time, 2 * time / 1e-3, 0.5e-3, 1e-3) == pytest.approx(1.5, rel=1e-3)
+
+    def test_sine_over_whole_periods(self):
+        time = np.linspace(0, 10 * PERIOD, 10001)
+        value = 280e-9 + 100e-9 * np.sin(2 * np.pi * FREQ * time)
+        assert measure.mean_between(time, value, 0.0, 10 * PERIOD) == pytest.approx(280e-9, rel=1e-4)
+
+    def test_window_outside_fails(self):
+        time = np.linspace(0, 1e-3, 101)
+        with pytest.raises(measure.MeasureError):
+            measure.mean_between(time, time, 0.0, 2e-3)

@@ -1,0 +1,26 @@
+"""Reference settling after the supply ramp, from the waveform that the refstart deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure, spice
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise spice.SimulationError(f"{log} does not exist")
+    found = spice.check(log.read_text(), ["iref_na", "ramp_end_s"])
+    time, (current,) = spice.read_table(folder / "refstart_wave.txt", 1)
+    settle = measure.settle_time(time, current, found["iref_na"] * 1e-9, 0.02, found["ramp_end_s"])
+    print(f"settle_ms = {settle * 1e3:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)
