@@ -25,7 +25,7 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        (100 um2 each) are in every bench.
      - osc prints ``xo_min_mv``, ``xi_min_mv`` and ``xs_min_mv`` at every corner, and the project
        rows ``xo_headroom`` and ``follower_headroom`` hold XO and the follower output at fast_hot,
-       code 0 and a 20 kohm crystal.
+       code 0 and a 20 kohm crystal (451 mV and 308 mV in the schematic osc run).
    * - 2
      - An off bank branch pulled to vdd through a conducting pfet of a few Mohm is half on at
        32 kHz, adds 160 kohm of loss at code 0 and breaks the trim span and step.
@@ -97,13 +97,14 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        through a weak-inversion pmos resistance from a level one Vsg below vdd. The trough stays
        several hundred mV above vss. The ESD diodes (kit ESD diode models, 100 um2) are in every
        bench, the open-loop ones too.
-     - osc's ``xi_min_mv`` and the project row ``pad_trough``.
+     - osc's ``xi_min_mv`` and the project row ``pad_trough`` (at least 100 mV; 270 mV at
+       slow_cold in the schematic osc run).
    * - 11
      - The follower cannot take its output below vss, so at fast_hot, code 0 and 20 kohm the
        gate DC that M1 needs may be out of its reach.
      - high
      - The pmos Rf's rectification puts the follower output about UT ln I0(A/UT) above the gate
        DC, so the follower never has to reach the gate's low DC. The amplitude is set near
-       280 mV at typical.
+       270 mV at typical, 330 mV at fast_hot.
      - osc's ``xs_min_mv`` in the project row ``follower_headroom`` (at least 50 mV), run at
        fast_hot, code 0 and a 20 kohm crystal.

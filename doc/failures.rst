@@ -50,7 +50,7 @@ XI's DC was still moving by about 8 mV in the last 100 cycles, because the trans
 from an estimate, and the squarer's input follows XI's DC through its coupling capacitor for
 tens of milliseconds at tt. A slicing level that moves shifts the rising edges one way and the
 falling edges the other. The frequency measure now averages the rising-edge and the falling-edge
-estimates over the same window, which cancels a linear drift; the same run then reads -19.3 ppm.
+estimates over the same window, which cancels a linear drift; the same run then read -19.3 ppm.
 The squarer's slow re-centring itself is still open: its input pseudo-resistor is a pair of lvt
 pfets that leak about 1 pA at tt, so its input re-centres in about 30 ms at tt and about 1 s at
 slow_cold.
@@ -63,6 +63,18 @@ and at fast_hot the whole-circuit envelope grew at 35% of the ESR, because the e
 been interpolated across a 100 mV step where the regulator cuts the core off sharply. Both
 open-loop benches now continue a run that has not settled from the state it ended in, and the
 equilibrium is refined by up to three more points inside the bracket.
+
+Detector ripple on vbcore
+-------------------------
+
+At fast_hot the whole-circuit envelope still grew at 43% of the ESR after the equilibrium was
+refined, while vbcore carried 100 mV of ripple at 32 kHz. The detector's mirror diode ran at
+tens of nA, so the 1.8 pF on its gate made a pole near 80 kHz and passed the rectified pulses
+into the core bias almost whole; M2 was then pulsed, which the open-loop core bench, with a
+steady vbcore, does not see. A pfet resistance in weak inversion, biased from an lvt replica at
+about 0.7 Gohm, now sits between the mirror diode and the copy's gate, with the 1.8 pF on the
+gate side, about 1 ms as the plan intended. The offset sink grew from L 10 to L 5 to take the
+replica's current. The envelope at fast_hot then settled to +3.6% of the ESR.
 
 Plan figures against simulation
 -------------------------------
@@ -84,13 +96,13 @@ the simulation and no limit moves.
      - 30.8 nA, a unit mirror with its drain at vdd carries about 24% more than the branch (refstart)
    * - Negative resistance at start-up, code 63
      - 273 kohm at tt, at least 180 kohm at slow_cold
-     - 258 kohm at tt, 187 kohm at slow_cold (rneg)
+     - 272 kohm at tt, 196 kohm at slow_cold (rneg)
    * - XI amplitude
      - 300 mV at 27 C, 340 mV at 70 C
-     - 280 mV at tt, 240 mV at slow_cold, 335 mV at fast_hot (osc's describing function)
+     - 271 mV at tt, 234 mV at slow_cold, 328 mV at fast_hot (osc's describing function)
    * - Steady supply current
      - 230 nA
-     - 280 nA (osc transient)
+     - 274 nA (osc transient)
    * - Mid-code frequency error of the nominal crystal
      - about -11 ppm
-     - -19 ppm (osc transient)
+     - -9.6 ppm (osc transient)

@@ -38,13 +38,56 @@ every part that is not built.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Clock frequency error at mid code | RESULT | RESULT | RESULT | ±50 ppm | osc, schematic |
-| Supply current in steady oscillation | RESULT | | | ≤ 1.0 uA (stretch 0.5 uA) | osc, schematic |
-| Clock duty cycle | RESULT | RESULT | RESULT | 40 to 60% | osc, schematic |
-| XI amplitude in the transient | RESULT | RESULT | RESULT | 200 to 450 mV (model row) | osc, schematic |
-| XO minimum | RESULT | RESULT | RESULT | | osc, schematic |
-| Negative resistance at start-up, code 0 / 63 | 584 / 258 kohm | 482 / 187 kohm | 732 / 454 kohm | ≥ 90 kohm | rneg, schematic |
+| Clock frequency error at mid code | -9.6 ppm | -23.4 ppm | +5.8 ppm | ±50 ppm | osc transient, schematic |
+| Supply current in steady oscillation | 0.274 uA | 0.220 uA | 0.364 uA | ≤ 1.0 uA at tt (stretch 0.5 uA) | osc transient, schematic |
+| Clock duty cycle | 53.1% | 52.3% | 51.3% | 40 to 60% | osc transient, schematic |
+| XI amplitude, describing function | 271 mV | 234 mV | 328 mV | 200 to 450 mV (a model row) | osc open-loop benches, schematic |
+| XI amplitude, transient | 272 mV | 234 mV | 329 mV | | osc transient, schematic |
+| Envelope net resistance against the ESR | +1.4% | -4.1% | +3.6% | ±10% | osc transient, schematic |
+| XI minimum | 440 mV | 270 mV | 610 mV | ≥ 100 mV | osc transient, schematic |
+| XO minimum | 729 mV | 862 mV | 544 mV | | osc transient, schematic |
+| XO and follower minima at code 0, 20 kohm | | | 451 mV, 308 mV | ≥ 100 mV, ≥ 50 mV | osc transient, schematic |
+| Negative resistance at start-up, code 0 / 63 | 596 / 272 kohm | 498 / 196 kohm | 721 / 480 kohm | ≥ 90 kohm | rneg AC, schematic |
+| Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, schematic |
 | Reference settling after a 10 us / 10 ms ramp | 5.4 us / 0 | 8.4 us / 0 | 3.2 us / 0 | ≤ 1 ms | refstart, schematic |
+| Bank loss at codes 0, 31, 32 and 63, worst | 2.28 nS | 2.41 nS | 2.03 nS | ≤ 5 nS | bank AC, schematic |
+
+The amplitude rows of the specification are model rows, so the describing-function amplitude is
+shown here as osc prints it but is not yet judged; the model bench is on the pending list.
+
+## Design
+
+**Reference (xo_bias).** A beta multiplier of one and eight nfet units (W 2 um, L 2 um) in weak
+inversion, with 3.5 Mohm of res_xhigh_po under the eight, gives about 25 nA a branch, so
+I = n UT ln 8 / R. The eight units have their body on their common source, which keeps the
+current at n UT ln K / R and makes the core's start-up gm M ln K / R. A start-up leg pulls vbp
+down until one reference current pulls its gate low; an off lvt pfet's leakage holds that gate
+high before start-up and a 50 fF capacitor lifts it on a fast ramp.
+
+**Core (xo_core).** M1 (nfet, W 5 um, L 1 um) sees XI through a 0.5 pF MIM, so no junction
+touches its gate and the pad keeps a DC of its own. M2 is eight pfet units on vbcore, eight
+times the regulator's diode current, about 200 nA at start-up. An nfet follower on XO drives the
+gate through Rf, two lvt pfets in weak inversion biased from a replica, about 1.6 Gohm. As the
+amplitude grows, M1's gate DC falls to keep its mean current at M2's; Rf's own rectification
+then lifts the follower output above the gate DC, so XO stays high. The pad is biased one Vsg
+below vdd through another replica-biased lvt pfet of about 0.8 Gohm, which also supplies the ESD
+diodes' leakage when hot.
+
+**Amplitude regulator (xo_amp_reg).** A capacitive divider takes about 0.28 of XI to the gate
+of a detector nfet a quarter the size of a diode-connected reference unit; an nfet resistance
+biased from a replica re-centres that gate in about 0.2 ms. The detector's mean current grows as
+I0(A / n UT), and its mirrored copy, filtered through a replica-biased pfet resistance and
+1.8 pF (about 1 ms), is subtracted from the core's bias diode. The amplitude therefore settles
+where the detector's rectified current reaches a fixed multiple of its reference, which follows UT.
+
+**Trim bank (xo_cap_bank).** 43 fixed MIM units and six binary branches of 2^k units of 92 fF
+each, bottom plates on the pin. Each branch's bottom node is switched to vss by an nfet whose
+gate is driven by a current-starved inverter (edges of 2 to 7.5 us). An off node is held near
+vdd by a pfet of about 10 pA, disabled while the branch is on. XI takes one bank and XO two.
+
+**Squarer (xo_squarer).** A 208 fF MIM couples XI to a current-starved first stage whose input
+is biased at its own trip point by a replica through a back-to-back lvt pseudo-resistor. A
+starved Schmitt trigger, a long-L inverter and an output inverter give the 1.8 V clock.
 
 ## Ports
 
