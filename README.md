@@ -51,6 +51,7 @@ every part that is not built.
 | Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, schematic |
 | Reference settling after a 10 us / 10 ms ramp | 5.4 us / 0 | 8.4 us / 0 | 3.2 us / 0 | ≤ 1 ms | refstart, schematic |
 | Bank loss at codes 0, 31, 32 and 63, worst | 2.28 nS | 2.41 nS | 2.03 nS | ≤ 5 nS | bank AC, schematic |
+| Squarer duty alone, 200 and 450 mV sine | 50.5%, 50.3% | 50.4%, 50.3% | 50.9%, 50.3% | 40 to 60% | squarer, schematic |
 
 The amplitude rows of the specification are model rows, so the describing-function amplitude is
 shown here as osc prints it but is not yet judged; the model bench is on the pending list.
