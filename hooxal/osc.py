@@ -1,7 +1,6 @@
 """The osc command bench: open-loop core and regulator, their describing function, then the whole circuit."""
 
 import math
-import sys
 
 import numpy as np
 from scipy import optimize, special
@@ -30,6 +29,17 @@ def trim_sources(code, level="{vdd}"):
     return "\n".join(lines)
 
 
+def whole_circuit(code):
+    """The macro at one trim code, with its supply, the clock's load and the board."""
+    return "\n".join([
+        "Vdd vdd 0 {vdd}",
+        trim_sources(code),
+        "Xdut vdd 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal",
+        "Cclk clk 0 50f",
+        "Xboard xi xo vdd 0 board",
+    ])
+
+
 def operating_point(setup, code, core_off=False):
     """Start-up bias, the reference checked, and the Y parameters of everything but the arm.
 
@@ -38,11 +48,7 @@ def operating_point(setup, code, core_off=False):
     """
     hold = "Voff xdut.vbcore 0 {vdd}" if core_off else ""
     deck = setup.preamble("* osc: operating point and two-port admittance") + f"""
-Vdd vdd 0 {{vdd}}
-{trim_sources(code)}
-Xdut vdd 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal
-Cclk clk 0 50f
-Xboard xi xo vdd 0 board
+{whole_circuit(code)}
 Xc0 xo xi crystal_static
 {hold}
 Vprobe vdd probe 0
@@ -201,11 +207,7 @@ def transient(setup, code, esr, start, kick):
     step = PERIOD / POINTS_PER_CYCLE
     ics = " ".join(f"v({node})={value:.6g}" for node, value in start.items())
     deck = setup.preamble("* osc: whole circuit from the describing-function equilibrium") + f"""
-Vdd vdd 0 {{vdd}}
-{trim_sources(code)}
-Xdut vdd 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal
-Cclk clk 0 50f
-Xboard xi xo vdd 0 board
+{whole_circuit(code)}
 Xxtal xo xi crystal esr={esr:g} kick={kick:.6g}
 .ic {ics}
 .options method=trap
@@ -324,8 +326,4 @@ def report(time, xi, xo, clk, vbcore_wave, xs, supply, vdd, vbcore_start, esr):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"osc: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("osc", main)

@@ -1,7 +1,6 @@
 """Reference settling after the supply ramp, from the waveform that the refstart deck writes."""
 
 import os
-import sys
 from pathlib import Path
 
 from . import measure, spice
@@ -19,8 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("settle", main)

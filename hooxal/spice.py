@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,16 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interru
 
 class SimulationError(RuntimeError):
     pass
+
+
+def command(name, main):
+    """Run a bench's main; a failed simulation or measure exits non-zero, so the run is void."""
+    from .measure import MeasureError
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 class Setup:
