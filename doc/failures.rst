@@ -106,3 +106,20 @@ the simulation and no limit moves.
    * - Mid-code frequency error of the nominal crystal
      - about -11 ppm
      - -9.6 ppm (osc transient)
+
+Open weaknesses
+---------------
+
+These were found in the block benches of the first cut and are not mended yet.
+
+- The squarer's slicing offset under mismatch reached -30 mV in one of ten fixed seeds at tt,
+  against the plan's 20 mV, although the duty cycle stayed between 47.0 and 51.5%. The first
+  stage's pull-down is the difference of two mirrored currents, which sets the spread.
+- A released bank branch recovers at about 10 pA over its capacitance, about 0.3 s for the MSB,
+  and a code change pulled a weakly held pin from 0.5 V to -0.28 V in the bank's own bench. The
+  code-step bench on the pending list is where both are to be measured against the pad bias.
+- The bank's off nodes carry about 3 fF each whatever the branch size, which makes the LSB
+  step 89.6 fF and the 31 to 32 step 0.12 LSB large at tt (bank AC, schematic).
+- The reference's start-up gate is held high by an off lvt pfet's leakage, between about
+  0.01 pA at slow_cold and 1.3 nA at fast_hot, which beats the pull-down's own leakage by 50 to
+  450 times in refstart's corners; it has not been run under mismatch.
