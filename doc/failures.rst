@@ -122,4 +122,5 @@ These were found in the block benches of the first cut and are not mended yet.
   step 89.6 fF and the 31 to 32 step 0.12 LSB large at tt (bank AC, schematic).
 - The reference's start-up gate is held high by an off lvt pfet's leakage, between about
   0.01 pA at slow_cold and 1.3 nA at fast_hot, which beats the pull-down's own leakage by 50 to
-  450 times in refstart's corners; it has not been run under mismatch.
+  450 times in refstart's corners. Six fixed mismatch seeds at tt all started; no other corner
+  was run under mismatch.
