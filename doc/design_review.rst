@@ -66,8 +66,9 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - high
      - The detector is AC-coupled to XI through a capacitive divider, and its gate re-centres
        through an nmos resistance biased from the reference, about 0.2 ms.
-     - the regulator's open-loop bench inside osc; ``amplitude_loop_stability`` waits for the
-       model bench.
+     - the regulator's open-loop bench inside osc, which drives XI's pad with a sine at the pad's
+       operating-point DC (the gate's falling DC lives behind the MIM, where the detector does not
+       look); ``amplitude_loop_stability`` waits for the model bench.
    * - 7
      - With the crystal's temperature coefficient in the transistor benches, the crystal alone
        is -56 to -88 ppm at 70 C and the function row fails for a reason outside the circuit.

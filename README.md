@@ -47,12 +47,15 @@ every part that is not built.
 | XI minimum | 440 mV | 270 mV | 610 mV | ≥ 100 mV | osc transient, schematic |
 | XO minimum | 729 mV | 862 mV | 544 mV | | osc transient, schematic |
 | XO and follower minima at code 0, 20 kohm | | | 451 mV, 308 mV | ≥ 100 mV, ≥ 50 mV | osc transient, schematic |
+| M1 start-up current and gm, mid code | 233 nA, 5.45 uS | 201 nA, 5.10 uS | 277 nA, 5.75 uS | about 200 nA | a .op of the top by hand, outside CI; ss and ff transistors with typical passives, schematic |
 | Negative resistance at start-up, code 0 / 63 | 596 / 272 kohm | 498 / 196 kohm | 721 / 480 kohm | ≥ 90 kohm | rneg AC, schematic |
 | Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, schematic |
 | Reference settling after a 10 us / 10 ms ramp | 5.4 us / 0 | 8.4 us / 0 | 3.2 us / 0 | ≤ 1 ms | refstart, schematic |
 | Bank loss at codes 0, 31, 32 and 63, worst | 2.28 nS | 2.41 nS | 2.03 nS | ≤ 5 nS | bank AC, schematic |
 | Squarer duty alone, 200 and 450 mV sine | 50.5%, 50.3% | 50.4%, 50.3% | 50.9%, 50.3% | 40 to 60% | squarer, schematic |
 
+osc solves the equilibrium at the worst-case ESR of 30 kohm and runs its transient with the
+crystal's nominal motional values and that ESR, so that the transient starts where it was solved.
 The amplitude rows of the specification are model rows, so the describing-function amplitude is
 shown here as osc prints it but is not yet judged; the model bench is on the pending list.
 
