@@ -20,11 +20,11 @@ POINTS_PER_CYCLE = 1000
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 
-def trim_sources(code, level="{vdd}"):
+def trim_sources(code):
     lines = []
     for bit in range(6):
         on = (code >> bit) & 1
-        lines.append(f"Vtrim{bit} trims{bit} 0 {level if on else 0}")
+        lines.append(f"Vtrim{bit} trims{bit} 0 {'{vdd}' if on else 0}")
         lines.append(f"Rtrim{bit} trims{bit} trim{bit} 10k")
     return "\n".join(lines)
 
@@ -68,9 +68,7 @@ let xi_dc = v(xi)
 let xo_dc = v(xo)
 let xg_dc = v(xdut.xcore.xg)
 let vbcore_dc = v(xdut.vbcore)
-let vpf_dc = v(xdut.xreg.vpf)
-let dg_dc = v(xdut.xreg.dg)
-print iref_na idd_na xi_dc xo_dc xg_dc vbcore_dc vpf_dc dg_dc
+print iref_na idd_na xi_dc xo_dc xg_dc vbcore_dc
 ac lin 1 {FREQ} {FREQ}
 let y11_re = real(-i(Vs1))
 let y11_im = imag(-i(Vs1))
@@ -87,7 +85,7 @@ let y22_im = imag(-i(Vs2))
 print y12_re y12_im y22_re y22_im
 .endc
 """
-    names = ["iref_na", "idd_na", "xi_dc", "xo_dc", "xg_dc", "vbcore_dc", "vpf_dc", "dg_dc"]
+    names = ["iref_na", "idd_na", "xi_dc", "xo_dc", "xg_dc", "vbcore_dc"]
     names += [f"y{pair}_{part}" for pair in ("11", "21", "12", "22") for part in ("re", "im")]
     found = spice.run(setup, "passive" if core_off else "op", deck, names)
     y = tuple(complex(found[f"y{pair}_re"], found[f"y{pair}_im"]) for pair in ("11", "12", "21", "22"))
@@ -102,7 +100,7 @@ def regulator(setup, op, amplitude):
     state = None
     for attempt in range(4):
         found = _regulator_run(setup, op, amplitude, state, f"regulator_{amplitude * 1e3:03.0f}_{attempt}")
-        state = {"vbcore": found["vbcore_avg"], "vpf": found["vpf_avg"], "vpm": found["vpm_avg"], "dg": found["dg_avg"]}
+        state = {"vbcore": found["vbcore_avg"], "vpm": found["vpm_avg"], "dg": found["dg_avg"]}
         if abs(found["vbcore_avg"] - found["vbcore_early"]) <= 2e-3:
             return state
     raise spice.SimulationError(f"regulator at {amplitude:g} V: vbcore still moving by "
@@ -131,12 +129,11 @@ Rxi xis xi 1k
 run
 meas tran vbcore_avg avg v(vbcore) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 meas tran vbcore_early avg v(vbcore) from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
-meas tran vpf_avg avg v(xreg.vpf) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 meas tran vpm_avg avg v(xreg.vpm) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 meas tran dg_avg avg v(xreg.dg) from={stop - 10 * PERIOD:.6e} to={stop:.6e}
 .endc
 """
-    return spice.run(setup, name, deck, ["vbcore_avg", "vbcore_early", "vpf_avg", "vpm_avg", "dg_avg"])
+    return spice.run(setup, name, deck, ["vbcore_avg", "vbcore_early", "vpm_avg", "dg_avg"])
 
 
 def core(setup, op, amplitude, vbcore, ratio, previous):

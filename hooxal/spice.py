@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
@@ -21,7 +23,6 @@ class SimulationError(RuntimeError):
 
 def command(name, main):
     """Run a bench's main; a failed simulation or measure exits non-zero, so the run is void."""
-    from .measure import MeasureError
     try:
         main()
     except (SimulationError, MeasureError) as error:

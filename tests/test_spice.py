@@ -60,3 +60,15 @@ def test_bank_schematic_matches_its_generator():
     root = Path(__file__).resolve().parent.parent
     written = subprocess.run([sys.executable, str(root / "cells" / "xo_cap_bank.py")], capture_output=True, text=True, check=True)
     assert written.stdout == (root / "cells" / "xo_cap_bank.sch").read_text()
+
+
+def test_number_scales():
+    assert spice.number("20k") == 20e3
+    assert spice.number("1.5meg") == 1.5e6
+    assert spice.number("10u") == pytest.approx(10e-6)
+    assert spice.number("32") == 32.0
+
+
+def test_number_garbled_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.number("k20")
