@@ -3,9 +3,19 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists osc test check clean
+PACKAGES := numpy scipy matplotlib pytest
 
-all: osc
+.PHONY: all install netlists osc test check clean
+
+all: install osc
+
+# the Python packages that the benches and tests import
+install: build/packages.stamp
+
+build/packages.stamp:
+	@mkdir -p build
+	python3 -m pip install -q --disable-pip-version-check $(PACKAGES)
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -17,10 +27,10 @@ build/xschem/%.spice: cells/%.sch
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q "^\.subckt $* " $@
 
-osc: netlists
+osc: install netlists
 	signoff sim signoff/hooxal.toml osc --corner tt
 
-test:
+test: install
 	python3 -m pytest -q tests
 
 check: netlists test
