@@ -1,0 +1,315 @@
+"""Describing function of the core under the regulator, from open-loop transistor benches.
+
+Every deck instantiates the whole macro first and in the same order, so that a mismatch sample
+draws the same devices alike in each of them.
+"""
+
+import numpy as np
+from scipy import optimize
+
+from . import admittance, crystal, measure, spice
+
+FREQ = crystal.F_NOMINAL
+PERIOD = 1 / FREQ
+CODE = 32
+AMPLITUDES = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
+SERVO_GAIN = 2.5e9
+REFINE = 3
+RAMP = 2e-3
+REGULATOR_STOP = 2.5e-3
+CORE_STOP = 5e-3
+
+# slow nodes of the regulator, carried from run to run and into the whole-circuit transient
+REGULATOR_NODES = ["xreg.vpm", "xreg.dg"]
+
+
+def trim_sources(code):
+    lines = []
+    for bit in range(6):
+        on = (code >> bit) & 1
+        lines.append(f"Vtrim{bit} trims{bit} 0 {'{vdd}' if on else 0}")
+        lines.append(f"Rtrim{bit} trims{bit} trim{bit} 10k")
+    return "\n".join(lines)
+
+
+def whole_circuit(code, top="hooxal"):
+    """The macro at one trim code, with its supply, the clock's load and the board."""
+    # the open-loop top has no squarer, so nothing drives its clk port
+    clock = ["Cclk clk 0 50f"] if top == "hooxal" else ["Rclk clk 0 1k"]
+    return "\n".join([
+        "Vdd vdd 0 {vdd}",
+        trim_sources(code),
+        f"Xdut vdd 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk {top}",
+    ] + clock + ["Xboard xi xo vdd 0 board"])
+
+
+OPEN_LOOP_BLOCKS = ("xbias", "xcore", "xreg")
+
+
+def open_loop_top():
+    """The reference, core and regulator of the top, as hooxal_open, for the open-loop transients.
+
+    These runs force XI and XO, so the banks and the squarer would only slow them down, the
+    squarer's clock edges most of all. The three blocks are the first instances of the top, so each
+    of their devices takes the same mismatch draw as in the whole macro.
+    """
+    lines = (spice.ROOT / "top" / "hooxal.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt hooxal "))
+    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
+    instances = [line for line in lines[start + 1:end] if line[:1].lower() == "x"]
+    names = tuple(line.split()[0].lower() for line in instances[:len(OPEN_LOOP_BLOCKS)])
+    if names != OPEN_LOOP_BLOCKS:
+        raise spice.SimulationError(f"the top does not start with {', '.join(OPEN_LOOP_BLOCKS)}")
+    header = lines[start].split(None, 2)
+    return "\n".join([f".subckt hooxal_open {header[2]}"] + instances[:len(OPEN_LOOP_BLOCKS)] + [".ends hooxal_open"])
+
+
+def node_name(node):
+    """A vector name for a node, usable in measure names."""
+    return node.replace(".", "_")
+
+
+def operating_point(setup, code, core_off=False, open_loop=False):
+    """Start-up bias, the reference checked, and the Y parameters of everything but the arm.
+
+    With core_off, vbcore is held at vdd so that M1 and M2 carry no current: the Y parameters are
+    then those of the passive network, to which the core's large-signal current is added. With
+    open_loop, the network is the one that the core's open-loop run drives: the open-loop top and
+    the board, without C0.
+    """
+    hold = "Voff xdut.vbcore 0 {vdd}" if core_off else ""
+    circuit = f"{open_loop_top()}\n{whole_circuit(code, 'hooxal_open')}" if open_loop else \
+        f"{whole_circuit(code)}\nXc0 xo xi crystal_static"
+    deck = setup.preamble("* operating point and two-port admittance") + f"""
+{circuit}
+{hold}
+Vprobe vdd probe 0
+XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vs1 g1 0 dc 0 ac 1
+Cbig1 g1 xi 1
+Vs2 g2 0 dc 0 ac 0
+Cbig2 g2 xo 1
+.control
+op
+let iref_na = i(Vprobe)*1e9
+let idd_na = -i(Vdd)*1e9
+if iref_na lt 5
+  echo "Error: the reference has not started, iref_na = $&iref_na"
+end
+let xi_dc = v(xi)
+let xo_dc = v(xo)
+let xg_dc = v(xdut.xcore.xg)
+let vbcore_dc = v(xdut.vbcore)
+print iref_na idd_na xi_dc xo_dc xg_dc vbcore_dc
+ac lin 1 {FREQ} {FREQ}
+let y11_re = real(-i(Vs1))
+let y11_im = imag(-i(Vs1))
+let y21_re = real(-i(Vs2))
+let y21_im = imag(-i(Vs2))
+print y11_re y11_im y21_re y21_im
+alter Vs1 acmag=0
+alter Vs2 acmag=1
+ac lin 1 {FREQ} {FREQ}
+let y12_re = real(-i(Vs1))
+let y12_im = imag(-i(Vs1))
+let y22_re = real(-i(Vs2))
+let y22_im = imag(-i(Vs2))
+print y12_re y12_im y22_re y22_im
+.endc
+"""
+    names = ["iref_na", "idd_na", "xi_dc", "xo_dc", "xg_dc", "vbcore_dc"]
+    names += [f"y{pair}_{part}" for pair in ("11", "21", "12", "22") for part in ("re", "im")]
+    name = ("passive" if core_off else "op") + ("_open" if open_loop else "")
+    found = spice.run(setup, name, deck, names)
+    y = tuple(complex(found[f"y{pair}_re"], found[f"y{pair}_im"]) for pair in ("11", "12", "21", "22"))
+    return found, y
+
+
+def regulator(setup, code, op, amplitude):
+    """vbcore and the regulator's slow nodes with XI driven at one amplitude, XO held at its DC.
+
+    A run that has not settled is continued from the state it ended in.
+    """
+    state = None
+    for attempt in range(4):
+        found = _regulator_run(setup, code, op, amplitude, state, f"regulator_{amplitude * 1e3:03.0f}_{attempt}")
+        state = {"vbcore": found["vbcore_avg"]}
+        state.update({node: found[node_name(node) + "_avg"] for node in REGULATOR_NODES})
+        if abs(found["vbcore_avg"] - found["vbcore_early"]) <= 2e-3:
+            return state
+    raise spice.SimulationError(f"regulator at {amplitude:g} V: vbcore still moving by "
+                                f"{(found['vbcore_avg'] - found['vbcore_early']) * 1e3:.1f} mV")
+
+
+def _regulator_run(setup, code, op, amplitude, state, name):
+    stop = REGULATOR_STOP
+    window = f"from={stop - 10 * PERIOD:.6e} to={stop:.6e}"
+    if state is None:
+        drive, ics = f"{amplitude}*min(time/0.3m, 1)", ""
+    else:
+        drive = f"{amplitude}"
+        ics = ".ic v(xdut.vbcore)={:.6g} ".format(state["vbcore"])
+        ics += " ".join(f"v(xdut.{node})={state[node]:.6g}" for node in REGULATOR_NODES)
+    nodes = "\n".join(f"meas tran {node_name(node)}_avg avg v(xdut.{node}) {window}" for node in REGULATOR_NODES)
+    deck = setup.preamble(f"* regulator open loop at {amplitude * 1e3:g} mV") + f"""
+{open_loop_top()}
+{whole_circuit(code, "hooxal_open")}
+Vxo xo 0 {op['xo_dc']}
+Bxi xis 0 V = {op['xi_dc']} + {drive}*sin(2*pi*{FREQ}*time)
+Rxi xis xi 1k
+{ics}
+.tran {PERIOD / 100:.6e} {stop:.6e} 0 {PERIOD / 100:.6e}
+.control
+run
+meas tran vbcore_avg avg v(xdut.vbcore) {window}
+meas tran vbcore_early avg v(xdut.vbcore) from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
+{nodes}
+.endc
+"""
+    wanted = ["vbcore_avg", "vbcore_early"] + [node_name(node) + "_avg" for node in REGULATOR_NODES]
+    return spice.run(setup, name, deck, wanted)
+
+
+def core(setup, code, op, network, amplitude, vbcore, ratio, previous):
+    """Large-signal transconductance at one amplitude and core bias, with XO's DC servoed to zero mean current.
+
+    Each run starts from the settled state of the previous amplitude (the operating point for the
+    first) and ramps to this one; a run that has not settled is continued from where it ended.
+    """
+    state = dict(previous)
+    for attempt in range(3):
+        found = _core_run(setup, code, op, network, amplitude, vbcore, ratio, state,
+                          f"core_{amplitude * 1e3:03.0f}_{attempt}")
+        if abs(found["ixo"]) <= 0.03 * found["idd"] and abs(found["xo_dc"] - found["xo_early"]) <= 10e-3:
+            return found
+        state = {"amplitude": amplitude, "vbcore": vbcore, "xo_dc": found["xo_dc"], "xg_dc": found["xg_dc"]}
+    raise spice.SimulationError(f"core at {amplitude:g} V: the XO servo has not settled "
+                                f"({found['ixo'] * 1e9:.2f} nA, {(found['xo_dc'] - found['xo_early']) * 1e3:.1f} mV)")
+
+
+def _core_run(setup, code, op, network, amplitude, vbcore, ratio, state, name):
+    stop = CORE_STOP
+    window = f"from={stop - 10 * PERIOD:.6e} to={stop:.6e}"
+    ramp = f"min(time/{RAMP}, 1)"
+    drive = f"({state['amplitude']} + ({amplitude} - {state['amplitude']})*{ramp})"
+    deck = setup.preamble(f"* core open loop at {amplitude * 1e3:g} mV") + f"""
+{open_loop_top()}
+{whole_circuit(code, "hooxal_open")}
+Bvbc xdut.vbcore 0 V = {state['vbcore']} + ({vbcore} - {state['vbcore']})*{ramp}
+Bxi xi 0 V = {op['xi_dc']} + {drive}*sin(2*pi*{FREQ}*time)
+Bxo xob 0 V = v(ydc) - {ratio}*{drive}*sin(2*pi*{FREQ}*time)
+Vmxo xob xo 0
+* the servo moves XO's DC until M1's mean current equals M2's
+Bservo ydc 0 I = {SERVO_GAIN}*i(Vmxo)
+Cservo ydc 0 1
+.ic v(ydc)={state['xo_dc']} v(xdut.xcore.xg)={state['xg_dc']}
+.tran {PERIOD / 100:.6e} {stop:.6e} 0 {PERIOD / 100:.6e}
+.control
+run
+meas tran ixo avg i(Vmxo) {window}
+meas tran xo_dc avg v(ydc) {window}
+meas tran xo_early avg v(ydc) from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
+meas tran xg_dc avg v(xdut.xcore.xg) {window}
+meas tran xs_dc avg v(xdut.xcore.xs) {window}
+meas tran xs_min min v(xdut.xcore.xs) {window}
+let isupply = -i(Vdd)
+meas tran idd avg isupply {window}
+linearize v(xi) i(Vmxo)
+wrdata {name}.txt v(xi) i(Vmxo)
+.endc
+"""
+    found = spice.run(setup, name, deck, ["ixo", "xo_dc", "xo_early", "xg_dc", "xs_dc", "xs_min", "idd"])
+    time, (xi, current) = spice.read_table(setup.folder / f"{name}.txt", 2)
+    last = time >= stop - 10 * PERIOD
+    found["gm"] = active_transconductance(measure.transconductance(time[last], xi[last], current[last], FREQ),
+                                          network, ratio)
+    return found
+
+
+def active_transconductance(measured, network, ratio):
+    """The core's own in-phase transconductance, from the whole current into XO.
+
+    XO is driven at -ratio times XI, so the current of the run's own passive network into XO,
+    y21 + y22 (-ratio) per volt of XI, is taken out; the whole passive network holds it already.
+    """
+    _, _, y21, y22 = network
+    return measured - y21.real + ratio * y22.real
+
+
+class Solution:
+    """The describing-function equilibrium at one corner and code."""
+
+    def __init__(self, op, y, passive, ratio, rows, amplitude):
+        self.op = op
+        self.y = y
+        self.passive = passive
+        self.ratio = ratio
+        self.rows = rows
+        self.amplitude = amplitude
+
+    def at(self, key, source):
+        """A figure of the open-loop benches (source 1 regulator, 2 core) at the equilibrium amplitude."""
+        amplitudes = [row[0] for row in self.rows]
+        return float(np.interp(self.amplitude, amplitudes, [row[source][key] for row in self.rows]))
+
+    @property
+    def startup_rneg(self):
+        return admittance.arm_impedance(*self.y).real
+
+
+def rneg_at(passive, gm):
+    return admittance.arm_impedance(*admittance.with_core_current(passive, gm)).real
+
+
+def _row_text(amplitude, reg, bench, rneg):
+    return (f"* A {amplitude * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
+            f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V  "
+            f"xs min {bench['xs_min']:.3f} V  idd {bench['idd'] * 1e9:.1f} nA")
+
+
+def solve(setup, code, esr):
+    """Rneg(A) of the core under the regulator, and the amplitude where it falls to esr."""
+    op, y = operating_point(setup, code)
+    _, passive = operating_point(setup, code, core_off=True)
+    _, network = operating_point(setup, code, core_off=True, open_loop=True)
+
+    # XO's swing against XI's at the transconductance that just pays the crystal's loss
+    gm_loss = optimize.brentq(lambda gm: rneg_at(passive, gm) - esr, 0.0, y[2].real)
+    y_loss = admittance.with_core_current(passive, gm_loss)
+    v1 = admittance.xi_per_arm_current(*y_loss)
+    ratio = abs((v1 + admittance.arm_impedance(*y_loss)) / v1)
+
+    rows = []
+    previous = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]}
+    for amplitude in AMPLITUDES:
+        reg = regulator(setup, code, op, amplitude)
+        bench = core(setup, code, op, network, amplitude, reg["vbcore"], ratio, previous)
+        previous = {"amplitude": amplitude, "vbcore": reg["vbcore"], "xo_dc": bench["xo_dc"], "xg_dc": bench["xg_dc"]}
+        rneg = rneg_at(passive, bench["gm"])
+        rows.append((amplitude, reg, bench, rneg))
+        print(_row_text(amplitude, reg, bench, rneg))
+        if rneg < esr:
+            break
+
+    # points at the interpolated crossing, since the regulator bends the curve sharply
+    for _ in range(REFINE):
+        amplitudes = [row[0] for row in rows]
+        resistances = [row[3] for row in rows]
+        guess = measure.equilibrium(amplitudes, resistances, esr)
+        upper = min(row[0] for row in rows if row[0] > guess)
+        lower = max((row for row in rows if row[0] < guess), key=lambda row: row[0])
+        # keep each new point inside the bracket, so that a knee in the curve still closes it
+        guess = min(max(guess, lower[0] + 0.1 * (upper - lower[0])), upper - 0.1 * (upper - lower[0]))
+        reg = regulator(setup, code, op, guess)
+        bench = core(setup, code, op, network, guess, reg["vbcore"], ratio,
+                     {"amplitude": lower[0], "vbcore": lower[1]["vbcore"],
+                      "xo_dc": lower[2]["xo_dc"], "xg_dc": lower[2]["xg_dc"]})
+        rneg = rneg_at(passive, bench["gm"])
+        rows = sorted(rows + [(guess, reg, bench, rneg)], key=lambda row: row[0])
+        print(_row_text(guess, reg, bench, rneg))
+        if abs(rneg - esr) < 0.2 * esr:
+            break
+
+    amplitudes = [row[0] for row in rows]
+    resistances = [row[3] for row in rows]
+    return Solution(op, y, passive, ratio, rows, measure.equilibrium(amplitudes, resistances, esr))
