@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all install netlists osc test check clean
+.PHONY: all install netlists osc size test check clean
 
 all: install osc
 
@@ -29,6 +29,10 @@ build/xschem/%.spice: cells/%.sch
 
 osc: install netlists
 	signoff sim signoff/hooxal.toml osc --corner tt
+
+# corner sizing, outside CI; the printout is committed beside the script
+size: install netlists
+	python3 -m hooxal.sizing --workers 8 --output hooxal/sizing_result.txt
 
 test: install
 	python3 -m pytest -q tests

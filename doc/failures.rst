@@ -76,6 +76,25 @@ about 0.7 Gohm, now sits between the mirror diode and the copy's gate, with the 
 gate side, about 1 ms as the plan intended. The offset sink grew from L 10 to L 5 to take the
 replica's current. The envelope at fast_hot then settled to +3.6% of the ESR.
 
+Corners swapped in the sizing script
+------------------------------------
+
+The first sizing run held the three corners as circuits of one ngspice process and chose each
+with setcirc by its load order. It printed fast_hot's reference current (42.8 nA) under tt and
+tt's under fast_hot, because ngspice numbers its circuits newest first. Choosing each circuit by
+its title then showed a second fault. A reset of a circuit that had been reset before and was not
+the newest reloaded the newest circuit's deck, so tt's circuit was replaced by a second fast_hot.
+Each corner now has an ngspice process of its own, and every evaluation checks that the circuit
+runs at its corner's supply.
+
+Sink lengths past the kit's bins
+--------------------------------
+
+With the follower, Rf replica and pad-bias sinks allowed up to L 40 um, a sizing candidate at
+L 22.7 um failed to parse, because the kit bins nfet_01v8 only up to L 20.2 um. That circuit
+could not be reset again, so every later candidate in the same process failed too. The sink
+bounds now end at L 20 um, and a worker starts its simulators afresh after any failure.
+
 Plan figures against simulation
 -------------------------------
 
@@ -124,3 +143,8 @@ These were found in the block benches of the first cut and are not mended yet.
   0.01 pA at slow_cold and 1.3 nA at fast_hot, which beats the pull-down's own leakage by 50 to
   450 times in refstart's corners. Six fixed mismatch seeds at tt all started; no other corner
   was run under mismatch.
+- The sizing script at the present sizes puts M1 at 325 nA at start-up bias at fast_hot, above
+  its bound of 300 nA (schematic). The reference follows n UT ln K / R, and fast_hot puts 70 C and low resistors together
+  (42.8 nA in a unit mirror). A longer resistor lowers it but also lowers the negative resistance
+  at slow_cold and code 63, which is 196 kohm against the script's 180 kohm, so the window is
+  narrow. The sizing run is where it is to be closed.

@@ -109,9 +109,53 @@ SPICE port order: `vdd vss xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk`.
 ## Commands
 
 `make` netlists the schematics and runs the main job, the osc bench at typical, which prints its
-figures. `make check` runs the unit tests (`python3 -m pytest -q tests`) and `signoff run` on every
+figures. `make size` runs the corner sizing below, outside CI. `make check` runs the unit tests (`python3 -m pytest -q tests`) and `signoff run` on every
 configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what they need and
 runs `make check`.
+
+## Corner sizing
+
+`hooxal/sizing.py` sizes the core and its bias at the three corners of the locked limits, by
+operating-point and AC benches alone. It writes parametrised copies of the leaf netlists into
+`build/sizing/`, with the sizes as `.subckt` parameters, and one deck a corner. Each deck holds the
+whole macro with the board, the crystal's C0, a unit mirror on vbn and a test current across the
+motional arm, as the rneg bench does. A candidate is run as an operating point and a 32.768 kHz AC
+point at code 0 and again at code 63. An operating point that fell back to a transient one, or
+whose reference did not start, fails the candidate.
+
+| Parameter | Sets | Present | Bounds |
+|---|---|---|---|
+| m1_w | W of M1 | 5 um | 2 to 10 um |
+| m1_l | L of M1 | 1 um | 0.5 to 2 um |
+| m2_l | L of the eight M2 units and of the regulator's diode Mpd | 4 um | 2 to 8 um |
+| res_l | L of each of the reference's four res_xhigh_po_0p35 segments | 118 um | 90 to 150 um |
+| sink_l | L of the follower and Rf replica sinks Mfs and Mrs | 20 um | 10 to 20 um |
+| pad_sink_l | L of the pad-bias sink Mxs | 20 um | 10 to 20 um |
+
+Each measure's penalty is its distance outside its bound divided by the bound, at its worst
+corner. The area of every transistor and resistor in the macro, the three banks included and the
+MIM left out, adds one unit per 100 um² above 2,500 um². scipy's differential evolution minimises
+the sum with seed 1, 15 candidates a parameter and 80 iterations. The chosen point is then run
+once more on its own, and a failure there stops the script. A candidate inside every bound costs
+nothing, so the search has no preference among such points and can end close to a bound. The
+table gives the figures at the present sizes (`python3 -m hooxal.sizing --present`, schematic).
+
+| Measure | Bound | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Negative resistance at start-up, code 0 | ≥ 180 kohm | 595.8 | 497.8 | 721.3 |
+| Negative resistance at start-up, code 63 | ≥ 180 kohm | 272.3 | 196.1 | 479.8 |
+| M1 drain current at start-up | 150 to 300 nA | 232.9 | 174.8 | 324.6 |
+| Reference current in a unit mirror | 20 to 45 nA | 30.77 | 23.26 | 42.76 |
+| XO above vss at start-up | ≥ 0.25 V | 1.050 | 1.128 | 0.948 |
+| XO below vdd at start-up | ≥ 0.2 V | 0.750 | 0.492 | 1.032 |
+| Follower output xs above vss | ≥ 0.15 V | 0.506 | 0.534 | 0.468 |
+
+Each worker keeps three ngspice processes in pipe mode, one a corner, each on one thread. Each
+loads its corner's models once and moves the sizes with `alterparam` and `reset`. One candidate
+takes about 1.0 s of CPU for the three corners, so `make size` runs 7,290 candidates in about
+2 CPU hours, about 15 minutes on eight free cores, and needs about 5 GB of memory. It writes its
+printout to `hooxal/sizing_result.txt`, from which the chosen sizes are carried into the
+schematics.
 
 ## Tools
 
