@@ -120,16 +120,3 @@ C {devices/lab_pin.sym} 2180 500 0 0 {name=l68 lab=vbn}
 C {devices/lab_pin.sym} 2220 530 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 2220 500 0 1 {name=l70 lab=vss}
 T {nmos unit, one iref pulls start low and ends the kick} 2240 490 0 0 0.2 0.2 {}
-T {wire estimates} 2200 680 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2200 800 0 0 {name=C2 m=1 value=2f}
-C {devices/lab_pin.sym} 2200 770 0 1 {name=l71 lab=vbn}
-C {devices/lab_pin.sym} 2200 830 0 1 {name=l72 lab=vss}
-T {wire estimate} 2220 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 800 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 2600 770 0 1 {name=l73 lab=vbp}
-C {devices/lab_pin.sym} 2600 830 0 1 {name=l74 lab=vss}
-T {wire estimate} 2620 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 800 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 3000 770 0 1 {name=l75 lab=start}
-C {devices/lab_pin.sym} 3000 830 0 1 {name=l76 lab=vss}
-T {wire estimate} 3020 790 0 0 0.2 0.2 {}

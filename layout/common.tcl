@@ -1,0 +1,74 @@
+drc off
+snap internal
+
+# coordinates are in um on the 5 nm grid
+proc um {value} {
+    return "[format %.3f [expr {round($value * 200.0) / 200.0}]]um"
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# a horizontal or vertical wire of the given width between two points
+proc wire {layer width x0 y0 x1 y1} {
+    set half [expr {$width / 2.0}]
+    if {$x0 == $x1} {
+        rect $layer [expr {$x0 - $half}] $y0 [expr {$x0 + $half}] $y1
+    } else {
+        rect $layer $x0 [expr {$y0 - $half}] $x1 [expr {$y0 + $half}]
+    }
+}
+
+# one cut of the kit's minimum size, with its own enclosures
+proc via {kind x y} {
+    set size [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind]
+    set half [expr {$size / 2.0}]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::${kind}_draw
+}
+
+proc stack {x y kinds} {
+    foreach kind $kinds {
+        via $kind $x $y
+    }
+}
+
+# a kit device from its generator, placed with its centre on (x, y)
+proc device {name x y parameters} {
+    global device_cells
+    set key [list $name $parameters]
+    if {![info exists device_cells] || ![dict exists $device_cells $key]} {
+        dict set device_cells $key [magic::gencell_makecell sky130::$name {*}$parameters]
+    }
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell [dict get $device_cells $key] child 0 0
+}
+
+# where the kit's one-finger mos generator puts its metal 1: source and drain
+# strips at +-sd, each w tall, and gate strips at +-gate
+proc mos_pins {kind w l} {
+    set overhang [dict get {n 0.275 p 0.32} $kind]
+    return [dict create sd [expr {$l / 2.0 + 0.145}] gate [expr {$w / 2.0 + $overhang}] \
+        diff [expr {$l / 2.0 + 0.29}] poly [expr {$w / 2.0 + $overhang + 0.165}] \
+        strip [expr {$l / 2.0 - 0.02}]]
+}
+
+# a port label on metal, in the top cell
+proc pin {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+proc finish {cell} {
+    select top cell
+    set bounds [box values]
+    puts [format "%s: %.2f x %.2f um" $cell [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 200.0}] \
+        [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 200.0}]]
+    gds write $cell.gds
+    quit -noprompt
+}
