@@ -20,11 +20,11 @@ set ring_w 0.84
 source [file join [file dirname [info script]] common.tcl]
 cellname rename (UNNAMED) xo_bias
 
-proc tie_gate {x y pins height side} {
+proc tie_gate {x y pins side} {
     set sd [dict get $pins sd]
     set gate [dict get $pins gate]
     set strip [dict get $pins strip]
-    rect m1 [expr {$x + $side * ($strip - 0.1)}] [expr {$y + $height / 2.0 - 0.3}] \
+    rect m1 [expr {$x + $side * ($strip - 0.1)}] $y \
         [expr {$x + $side * ($sd + 0.115)}] [expr {$y + $gate + 0.115}]
 }
 
@@ -65,11 +65,11 @@ foreach y [list [expr {-$yk}] 0 $yk] {
     foreach x [list [expr {-$xd}] [expr {-$xk}] 0 $xk $xd] {
         device sky130_fd_pr__nfet_01v8 $x $y [list w $unit_w l $unit_l guard 0]
         if {abs($x) == $xd} {
-            tie_gate $x $y $unit $unit_w [expr {$x > 0 ? 1 : -1}]
+            tie_gate $x $y $unit [expr {$x > 0 ? 1 : -1}]
             via via1 [expr {$x - $sd}] [expr {$y - $track}]
             via via1 [expr {$x + $sd}] [expr {$y - $track}]
         } elseif {$x == 0 && $y == 0} {
-            tie_gate $x $y $unit $unit_w 1
+            tie_gate $x $y $unit 1
             stack [expr {-$sd}] 0 {via1 via2}
         } else {
             via via1 [expr {$x + $sd}] [expr {$y + $track}]
@@ -114,9 +114,12 @@ foreach side {-1 1} {
 }
 
 # pmos mirror
-# M10 (A) and M11 (B) are two fingers each, interdigitated A B B A between two
-# dummies at vdd, all conducting drain to the right.
-set finger_w [expr {$mirror_w / 2.0}]
+# M10 (a) and M11 (b) are one finger each, as drawn in the schematic, so the
+# pair can only sit side by side between two dummies at vdd, both conducting
+# drain to the right. Splitting them into the a b b a of two fingers each
+# would make them narrower than every pmos unit that mirrors vbp elsewhere.
+set mirror_order {a b}
+set finger_w [expr {$mirror_w * 2.0 / [llength $mirror_order]}]
 set mirror [mos_pins p $finger_w $mirror_l]
 set px [dict get $mirror diff]
 set psd_x [dict get $mirror sd]
@@ -125,78 +128,48 @@ set pitch [expr {2 * $px + $row_gap}]
 set ptrack [expr {$finger_w / 4.0}]
 set yp [expr {$dnw_y + 0.03 + 0.185 + 0.3 + [dict get $mirror poly]}]
 set rail_y [expr {$yp + [dict get $mirror poly] + 0.3 + 0.185}]
-foreach {slot role} {-2.5 dummy -1.5 a -0.5 b 0.5 b 1.5 a 2.5 dummy} {
-    set x [expr {$slot * $pitch}]
+set roles [concat dummy $mirror_order dummy]
+set first [expr {-([llength $roles] - 1) / 2.0}]
+set drains {}
+for {set i 0} {$i < [llength $roles]} {incr i} {
+    set role [lindex $roles $i]
+    set x [expr {($first + $i) * $pitch}]
     device sky130_fd_pr__pfet_01v8 $x $yp [list w $finger_w l $mirror_l guard 0]
     via via1 [expr {$x - $psd_x}] [expr {$yp + $ptrack}]
     wire m2 0.26 [expr {$x - $psd_x}] [expr {$yp + $ptrack}] [expr {$x - $psd_x}] $rail_y
     switch $role {
         dummy {
-            tie_gate $x $yp $mirror $finger_w [expr {$slot > 0 ? 1 : -1}]
+            tie_gate $x $yp $mirror [expr {$x > 0 ? 1 : -1}]
             via via1 [expr {$x + $psd_x}] [expr {$yp + $ptrack}]
             wire m2 0.26 [expr {$x + $psd_x}] [expr {$yp + $ptrack}] [expr {$x + $psd_x}] $rail_y
         }
         a {
             via via1 [expr {$x + $psd_x}] [expr {$yp - $ptrack}]
+            lappend drains [expr {$x + $psd_x}]
         }
         b {
-            tie_gate $x $yp $mirror $finger_w 1
+            tie_gate $x $yp $mirror 1
         }
     }
 }
-set gate_tap [expr {-2 * $pitch}]
+set last_live [expr {-$first - 1}]
+set gate_tap [expr {($first + 0.5) * $pitch}]
 wire m1 0.23 [expr {$gate_tap - 0.2}] [expr {$yp + $pgate}] \
-    [expr {1.5 * $pitch + [dict get $mirror strip]}] [expr {$yp + $pgate}]
+    [expr {$last_live * $pitch + [dict get $mirror strip]}] [expr {$yp + $pgate}]
 via via1 $gate_tap [expr {$yp + $pgate}]
-wire m2 0.3 [expr {-$spine - 0.15}] [expr {$yp - $ptrack}] \
-    [expr {1.5 * $pitch + $psd_x + 0.13}] [expr {$yp - $ptrack}]
+wire m2 0.3 [expr {min([tcl::mathfunc::min {*}$drains], $spine) - 0.15}] [expr {$yp - $ptrack}] \
+    [expr {max([tcl::mathfunc::max {*}$drains], $spine) + 0.15}] [expr {$yp - $ptrack}]
 
 # vbp trunk from the K drains to the mirror's gates
 set jog_y [expr {$yp - [dict get $mirror poly] - 0.25}]
 wire m2 0.3 [expr {-$tap_x}] [expr {-$yk + $track - 0.15}] [expr {-$tap_x}] [expr {$jog_y + 0.15}]
-wire m2 0.3 [expr {-$tap_x - 0.15}] $jog_y [expr {$gate_tap + 0.15}] $jog_y
+wire m2 0.3 [expr {min(-$tap_x, $gate_tap) - 0.15}] $jog_y [expr {max(-$tap_x, $gate_tap) + 0.15}] $jog_y
 wire m2 0.3 $gate_tap [expr {$jog_y - 0.15}] $gate_tap [expr {$yp + $pgate}]
 
 # vbn up to the M10 drains
-wire m1 0.2 [expr {-$spine}] [expr {$yk + $gate}] [expr {-$spine}] $jog_y
-via via1 [expr {-$spine}] $jog_y
-wire m2 0.3 [expr {-$spine}] $jog_y [expr {-$spine}] [expr {$yp - $ptrack}]
-
-# start-up pull-up M14, gate and source on vdd
-set hold [mos_pins p $hold_w $hold_l]
-set hold_x [expr {-2.5 * $pitch - $px - $row_gap - [dict get $hold diff]}]
-device sky130_fd_pr__pfet_01v8_lvt $hold_x $yp [list w $hold_w l $hold_l guard 0]
-tie_gate $hold_x $yp $hold $hold_w 1
-set hold_s [expr {$hold_x + [dict get $hold sd]}]
-set start_x [expr {$hold_x - [dict get $hold sd]}]
-via via1 $hold_s $yp
-wire m2 0.26 $hold_s $yp $hold_s $rail_y
-via via1 $start_x $yp
-
-# mirror n-well, its tap line and the vdd rail
-set well_left [expr {$hold_x - [dict get $hold diff] - 0.6}]
-set well_right [expr {2.5 * $pitch + $px + 0.6}]
-rect nwell $well_left $dnw_y $well_right [expr {$rail_y + 0.45}]
-tap_line nsc nsd [expr {$well_left + 0.4}] $rail_y [expr {$well_right - 0.4}] $rail_y
-wire m2 0.4 [expr {$well_left + 0.3}] $rail_y [expr {$well_right - 0.3}] $rail_y
-for {set x [expr {$well_left + 1.0}]} {$x < $well_right - 0.8} {set x [expr {$x + 2.0}]} {
-    stack $x $rail_y {mcon via1}
-}
-foreach side {-1 1} {
-    set x [expr {$side * ($dnw_x - 0.2)}]
-    stack $x [expr {$dnw_y + 0.03}] {mcon via1}
-    wire m2 0.26 $x [expr {$dnw_y + 0.03}] $x $rail_y
-}
-
-# start-up capacitor C1 over the mirror, bottom plate on vdd
-set cap_x -2.5
-set cap_y [expr {$rail_y - 2.0}]
-device sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y [list w $kick_side l $kick_side]
-wire m3 0.4 0 $ring_y 0 $cap_y
-via via2 -0.3 $rail_y
-wire m4 0.6 [expr {$cap_x - 3.035}] $cap_y [expr {$start_x - 0.3}] $cap_y
-stack $start_x $cap_y {via2 via3}
-rect m3 [expr {$start_x - 0.3}] [expr {$cap_y - 0.3}] [expr {$start_x + 0.3}] [expr {$cap_y + 0.3}]
+wire m1 0.2 $spine [expr {$yk + $gate}] $spine $jog_y
+via via1 $spine $jog_y
+wire m2 0.3 $spine $jog_y $spine [expr {$yp - $ptrack}]
 
 # degeneration resistor
 # The four segments of R1..R4 are folded into res_folds pieces each, all in one
@@ -245,15 +218,51 @@ device sky130_fd_pr__nfet_01v8 $legs_x $leg_y [list w $leg_w l $leg_l guard 0]
 tap_line psc psd [expr {$legs_x - [dict get $leg diff] + 0.1}] $ptap_y \
     [expr {$legs_x + [dict get $leg diff] - 0.1}] $ptap_y
 
+# start-up pull-up M14, gate and source on vdd
+set hold [mos_pins p $hold_w $hold_l]
+set hold_x $legs_x
+device sky130_fd_pr__pfet_01v8_lvt $hold_x $yp [list w $hold_w l $hold_l guard 0]
+tie_gate $hold_x $yp $hold -1
+set hold_s [expr {$hold_x - [dict get $hold sd]}]
+set start_x [expr {$hold_x + [dict get $hold sd]}]
+via via1 $hold_s $yp
+wire m2 0.26 $hold_s $yp $hold_s $rail_y
+via via1 $start_x $yp
+
+# mirror n-well, its tap line and the vdd rail
+set well_left [expr {$hold_x - [dict get $hold diff] - 0.6}]
+set well_right [expr {max(-$first * $pitch + $px, $dnw_x) + 0.6}]
+rect nwell $well_left $dnw_y $well_right [expr {$rail_y + 0.45}]
+tap_line nsc nsd [expr {$well_left + 0.4}] $rail_y [expr {$well_right - 0.4}] $rail_y
+wire m2 0.4 [expr {$well_left + 0.3}] $rail_y [expr {$well_right - 0.3}] $rail_y
+for {set x [expr {$well_left + 1.0}]} {$x < $well_right - 0.8} {set x [expr {$x + 2.0}]} {
+    stack $x $rail_y {mcon via1}
+}
+foreach side {-1 1} {
+    set x [expr {$side * ($dnw_x - 0.2)}]
+    stack $x [expr {$dnw_y + 0.03}] {mcon via1}
+    wire m2 0.26 $x [expr {$dnw_y + 0.03}] $x $rail_y
+}
+
+# start-up capacitor C1 over the mirror, bottom plate on vdd
+set cap_x -2.5
+set cap_y [expr {$rail_y - 2.0}]
+device sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y [list w $kick_side l $kick_side]
+wire m3 0.4 0 $ring_y 0 $cap_y
+via via2 -0.3 $rail_y
+wire m4 0.6 [expr {$cap_x - 3.035}] $cap_y [expr {$start_x - 0.3}] $cap_y
+stack $start_x $cap_y {via2 via3}
+rect m3 [expr {$start_x - 0.3}] [expr {$cap_y - 0.3}] [expr {$start_x + 0.3}] [expr {$cap_y + 0.3}]
+
 # vbn to the M13 gate
 wire m1 0.2 [expr {-$spine}] [expr {-$yk + $gate}] [expr {-$spine}] [expr {$vbn_y - 0.1}]
 wire m1 0.2 [expr {-$spine + 0.1}] $vbn_y $legs_x $vbn_y
 wire m1 0.23 $legs_x $vbn_y $legs_x [expr {$sense_y + [dict get $sense gate]}]
 
 # start to the M13 drain and the M12 gate
-set sense_d [expr {$legs_x - [dict get $sense sd]}]
+set sense_d [expr {$legs_x + [dict get $sense sd]}]
 wire m2 0.3 $start_x [expr {max($cap_y, $yp) + 0.15}] $start_x [expr {$leg_y + [dict get $leg gate] - 0.15}]
-wire m2 0.3 [expr {$start_x + 0.15}] $sense_y [expr {$sense_d - 0.15}] $sense_y
+wire m2 0.3 $start_x $sense_y $sense_d $sense_y
 via via1 $sense_d $sense_y
 via via1 $start_x [expr {$leg_y + [dict get $leg gate]}]
 
@@ -265,7 +274,7 @@ via via1 $leg_d $leg_y
 
 # vss from M1 to the resistor, the legs and their tap
 set leg_s [expr {$legs_x - [dict get $leg sd]}]
-set sense_s [expr {$legs_x + [dict get $sense sd]}]
+set sense_s [expr {$legs_x - [dict get $sense sd]}]
 wire m3 0.4 [expr {-$sd}] 0 [expr {-$sd}] [expr {$strap_top - 0.2}]
 wire m3 0.4 [expr {-$sd + 0.2}] $strap_top [expr {$leg_s - 0.2}] $strap_top
 wire m3 0.4 $leg_s [expr {$strap_top + 0.2}] $leg_s [expr {$leg_y - 0.2}]
@@ -278,7 +287,7 @@ stack $leg_s $ptap_y {mcon via1 via2}
 # ports
 pin vdd m2 0 $rail_y
 pin vss m3 [expr {-$sd}] [expr {-$yk}]
-pin vbn m1 [expr {-$spine}] [expr {$yk + $gate + 0.8}]
+pin vbn m1 [expr {-$spine}] [expr {-$yk / 2.0}]
 pin vbp m2 [expr {-$tap_x}] [expr {-$yk - 2.0}]
 
 finish xo_bias
