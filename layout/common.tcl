@@ -65,10 +65,6 @@ proc pin {name layer x y} {
 }
 
 proc finish {cell} {
-    select top cell
-    set bounds [box values]
-    puts [format "%s: %.2f x %.2f um" $cell [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 200.0}] \
-        [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 200.0}]]
     gds write $cell.gds
     quit -noprompt
 }

@@ -54,7 +54,7 @@ set gate [dict get $unit gate]
 set xk [expr {2 * $ax + 2 * $well_gap + $ring_w}]
 set xd [expr {$xk + 2 * $ax + $row_gap}]
 set yk [expr {2 * $ay + 2 * $well_gap + $ring_w}]
-set track [expr {$ay / 2.0}]
+set track [expr {max($ay / 2.0, 0.5)}]
 set spine [expr {$xk + $ax + $row_gap / 2.0}]
 set tap_x [expr {$xd + $ax + 0.67}]
 set tap_y [expr {$yk + [dict get $unit poly] + 0.35}]
@@ -208,7 +208,8 @@ via via1 $tail_end $strap_top
 # start-up legs M13 and M12 beside the resistor, on vss
 set leg [mos_pins n $leg_w $leg_l]
 set sense [mos_pins n $sense_w $sense_l]
-set legs_x [expr {[piece_x 0] - 0.175 - 1.2 - [dict get $leg diff]}]
+set legs_x [expr {min([piece_x 0] - 0.175 - 1.2 - [dict get $leg diff], \
+    -$tap_x - 0.5 - max([dict get $leg diff], [dict get $sense diff]))}]
 set vbn_y [expr {-$dnw_y - 1.0}]
 set sense_y [expr {$vbn_y - 0.3 - [dict get $sense poly]}]
 set ptap_y [expr {$sense_y - [dict get $sense poly] - 0.45}]
@@ -220,7 +221,8 @@ tap_line psc psd [expr {$legs_x - [dict get $leg diff] + 0.1}] $ptap_y \
 
 # start-up pull-up M14, gate and source on vdd
 set hold [mos_pins p $hold_w $hold_l]
-set hold_x $legs_x
+set hold_x [expr {min($legs_x, $first * $pitch - $px - $row_gap - [dict get $hold diff], \
+    -$dnw_x - 1.4 - [dict get $hold sd])}]
 device sky130_fd_pr__pfet_01v8_lvt $hold_x $yp [list w $hold_w l $hold_l guard 0]
 tie_gate $hold_x $yp $hold -1
 set hold_s [expr {$hold_x - [dict get $hold sd]}]
@@ -261,10 +263,11 @@ wire m1 0.23 $legs_x $vbn_y $legs_x [expr {$sense_y + [dict get $sense gate]}]
 
 # start to the M13 drain and the M12 gate
 set sense_d [expr {$legs_x + [dict get $sense sd]}]
-wire m2 0.3 $start_x [expr {max($cap_y, $yp) + 0.15}] $start_x [expr {$leg_y + [dict get $leg gate] - 0.15}]
+wire m2 0.3 $start_x [expr {max($cap_y, $yp) + 0.15}] $start_x [expr {$sense_y - 0.15}]
 wire m2 0.3 $start_x $sense_y $sense_d $sense_y
+wire m2 0.3 $sense_d $sense_y $sense_d [expr {$leg_y + [dict get $leg gate]}]
 via via1 $sense_d $sense_y
-via via1 $start_x [expr {$leg_y + [dict get $leg gate]}]
+via via1 $sense_d [expr {$leg_y + [dict get $leg gate]}]
 
 # vbp to the M12 drain
 set leg_d [expr {$legs_x + [dict get $leg sd]}]
