@@ -48,8 +48,8 @@ proc device {name x y parameters} {
     getcell [dict get $device_cells $key] child 0 0
 }
 
-# where the kit's one-finger mos generator puts its metal 1: source and drain
-# strips at +-sd, each w tall, and gate strips at +-gate
+# metal 1 of the kit's one-finger mos generator, with source and drain strips
+# at +-sd and gate strips at +-gate
 proc mos_pins {kind w l} {
     set overhang [dict get {n 0.275 p 0.32} $kind]
     return [dict create sd [expr {$l / 2.0 + 0.145}] gate [expr {$w / 2.0 + $overhang}] \

@@ -1,18 +1,20 @@
-set unit_w 2.0
+# device sizes of the schematic
+set unit_w 2.0          ;# M1 and the K units M2..M9
 set unit_l 2.0
-set mirror_w 2.0
+set mirror_w 2.0        ;# M10, M11
 set mirror_l 4.0
-set res_length 118.0
+set res_length 118.0    ;# each of R1..R4
 set res_segments 4
 set res_folds 8
-set leg_w 0.42
+set leg_w 0.42          ;# M12
 set leg_l 4.0
-set sense_w 2.0
+set sense_w 2.0         ;# M13
 set sense_l 2.0
-set hold_w 0.42
+set hold_w 0.42         ;# M14
 set hold_l 1.0
-set kick_side 5.0
+set kick_side 5.0       ;# C1
 
+# spacings
 set row_gap 0.8
 set well_gap 1.0
 set ring_w 0.84
@@ -40,12 +42,12 @@ proc tap_line {contact diff x0 y0 x1 y1} {
 }
 
 # beta multiplier array
-# M1 sits at the centre of a 3 x 3 array with the eight K units (M2..M9) around
-# it, so both groups share one centroid; a dummy column closes each row. The K
-# units have their body on tail, so the whole array sits in one p-well over deep
-# n-well, tapped to tail. M1's body is vss, so it has a p-well island of its own
-# inside an n-well ring. Every unit keeps well_gap from every n-well edge, and
-# all units conduct drain to the right.
+# the unit M1 sits at the centre of a 3 x 3 array with the eight K units (M2..M9)
+# around it, so both groups share one centroid, and a dummy column closes each row.
+# The K units have their body on tail, so the array sits in one p-well over deep
+# n-well, tapped to tail. M1's body is vss, so it gets a p-well island of its own
+# inside an n-well ring. Every unit keeps well_gap from every n-well edge and
+# conducts in the same direction.
 set unit [mos_pins n $unit_w $unit_l]
 set ax [dict get $unit diff]
 set ay [expr {$unit_w / 2.0}]
@@ -114,10 +116,10 @@ foreach side {-1 1} {
 }
 
 # pmos mirror
-# M10 (a) and M11 (b) are one finger each, as drawn in the schematic, so the
-# pair can only sit side by side between two dummies at vdd, both conducting
-# drain to the right. Splitting them into the a b b a of two fingers each
-# would make them narrower than every pmos unit that mirrors vbp elsewhere.
+# M10 (a) and M11 (b) are one finger each, as in the schematic, so the pair sits
+# side by side between two dummies at vdd. Two fingers each (a b b a) would make
+# them narrower than the pmos units that copy vbp in the other blocks, and drew
+# 43 nA less from the supply in rneg at tt.
 set mirror_order {a b}
 set finger_w [expr {$mirror_w * 2.0 / [llength $mirror_order]}]
 set mirror [mos_pins p $finger_w $mirror_l]
@@ -172,12 +174,11 @@ via via1 $spine $jog_y
 wire m2 0.3 $spine $jog_y $spine [expr {$yp - $ptrack}]
 
 # degeneration resistor
-# The four segments of R1..R4 are folded into res_folds pieces each, all in one
-# row at the kit's pitch and joined at alternate ends, with a shorted dummy piece
-# at each end of the row.
+# each of R1..R4 is folded into res_folds matched pieces, all in one row at the
+# kit's pitch and joined at alternate ends, with a shorted dummy piece at each end
 set piece_l [expr {$res_length / $res_folds}]
 set pieces [expr {$res_segments * $res_folds}]
-set res_pitch 0.83
+set res_pitch 0.83      ;# the generator's own pitch
 set res_top [expr {-$dnw_y - 0.4 - 1.2}]
 set res_y [expr {$res_top - $piece_l / 2.0 - 2.08}]
 set strap_top [expr {$res_top - 0.6}]
@@ -206,6 +207,9 @@ wire m2 0.3 [expr {$tap_x - 0.15}] $strap_top $tail_end $strap_top
 via via1 $tail_end $strap_top
 
 # start-up legs M13 and M12 beside the resistor, on vss
+# every device keeps its schematic drain on the right, which is the side that the
+# extraction names the drain. M13 extracted the other way round moved rneg at tt
+# from 596 to 625 kohm.
 set leg [mos_pins n $leg_w $leg_l]
 set sense [mos_pins n $sense_w $sense_l]
 set legs_x [expr {min([piece_x 0] - 0.175 - 1.2 - [dict get $leg diff], \
@@ -247,12 +251,12 @@ foreach side {-1 1} {
 }
 
 # start-up capacitor C1 over the mirror, bottom plate on vdd
-set cap_x -2.5
+set cap_x [expr {-$kick_side / 2.0}]
 set cap_y [expr {$rail_y - 2.0}]
 device sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y [list w $kick_side l $kick_side]
 wire m3 0.4 0 $ring_y 0 $cap_y
 via via2 -0.3 $rail_y
-wire m4 0.6 [expr {$cap_x - 3.035}] $cap_y [expr {$start_x - 0.3}] $cap_y
+wire m4 0.6 [expr {$cap_x - $kick_side / 2.0 - 0.535}] $cap_y [expr {$start_x - 0.3}] $cap_y
 stack $start_x $cap_y {via2 via3}
 rect m3 [expr {$start_x - 0.3}] [expr {$cap_y - 0.3}] [expr {$start_x + 0.3}] [expr {$cap_y + 0.3}]
 
