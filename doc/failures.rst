@@ -76,6 +76,28 @@ about 0.7 Gohm, now sits between the mirror diode and the copy's gate, with the 
 gate side, about 1 ms as the plan intended. The offset sink grew from L 10 to L 5 to take the
 replica's current. The envelope at fast_hot then settled to +3.6% of the ESR.
 
+Mirror fingers narrower than the loads
+--------------------------------------
+
+The first layout of xo_bias drew M10 and M11 as two fingers of W 1 um each, interdigitated
+a b b a. The extraction then held four W 1 um pfets where the pmos units that copy vbp in the
+other blocks are W 2 um, and the narrower device falls in another model bin. With the extracted
+reference in the models configuration, rneg at tt drew 495.5 nA from the supply instead of
+538.6 nA, and read 638 and 310 kohm at codes 0 and 63 against 596 and 272 kohm on the
+schematic. M10 and M11 are now one finger each, as in the schematic, side by side between two
+dummies, and the same run drew 539.5 nA.
+
+A start-up device extracted back to front
+-----------------------------------------
+
+The extraction names the right-hand terminal of a one-finger device its drain, and the first
+layout had M13's schematic drain (start) on the left. M13 sits at about 8 uV from drain to
+source, where the model is not symmetric, and with its terminals exchanged the crystal's test
+current moved vbn 4.4 times as much at 32 kHz (16.6 against 3.7 kV/A at code 0). rneg at tt
+then read 625 and 295 kohm at codes 0 and 63 against 596 and 272 kohm on the schematic, with
+the same reference current. Every device in the layout now has its schematic drain on the
+right, and rneg read 595.2 and 272.2 kohm with the extracted reference.
+
 Plan figures against simulation
 -------------------------------
 
@@ -124,3 +146,7 @@ These were found in the block benches of the first cut and are not mended yet.
   0.01 pA at slow_cold and 1.3 nA at fast_hot, which beats the pull-down's own leakage by 50 to
   450 times in refstart's corners. Six fixed mismatch seeds at tt all started; no other corner
   was run under mismatch.
+- The operating point of rneg can leave the squarer's Schmitt trigger in either state. With
+  only M14's source and drain exchanged in the reference's netlist, vbn, vbp and start kept
+  their values, but clk settled high, the supply current fell from 539.5 to 493.2 nA and the
+  negative resistance at code 0 rose from 596 to 668 kohm (rneg at tt, by hand outside CI).
