@@ -54,34 +54,26 @@ xp16 0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 * started reference
 alterparam forced=1
 reset
-* the leg current is read from the device, which needs the schematic netlist
-save i(vmeter) i(vblock) v(ramp) @m.xbias.xm12.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter) i(vblock) v(ramp)
 tran 0.1u 300u 0 1u
 let ifinal = -1
 let iearly = -1
 let iblock = -1
-let ileg = -1
 meas tran ifinal avg i(vmeter) from=200u to=300u
 meas tran iearly avg i(vmeter) from=100u to=200u
 meas tran iblock avg i(vblock) from=200u to=300u
-let leg = @m.xbias.xm12.msky130_fd_pr__nfet_01v8[id]
-meas tran ileg avg leg from=200u to=300u
 if ifinal lt 1n
   echo "Error: the forced run left the reference below 1 nA"
 end
 if iblock lt 0
   echo "Error: the block current measure failed"
 end
-if ileg eq -1
-  echo "Error: the start-up leg measure failed"
-end
 if abs(iearly - ifinal) gt 0.002*ifinal
   echo "Error: the forced run had not settled by 200 us"
 end
 let iref_na = ifinal*1e9
 let idd_na = iblock*1e9
-let startup_leg_na = ileg*1e9
-print iref_na idd_na startup_leg_na
+print iref_na idd_na
 set final = $&ifinal
 let span = v(ramp)[0]
 set rampv = $&span

@@ -7,7 +7,6 @@ E {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=xi}
-C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=vbp}
 C {devices/opin.sym} -400 -150 0 0 {name=p6 lab=vbcore}
 T {detector reference} 0 -120 0 0 0.3 0.3 {}
@@ -16,13 +15,19 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vg2}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {one iref} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Md2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {with mpb about 1.2 iref; its error scales pool and detector alike} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Md2a W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=vg2}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vg2}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {reference diode, the unit of the detector} 40 190 0 0 0.2 0.2 {}
+T {reference diode, two units of w 2 l 4, matched with the detector} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Md2b W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l79 lab=vg2}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l80 lab=vg2}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l82 lab=vss}
+T {second unit} 40 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mpb W=2 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=vbp}
@@ -42,7 +47,7 @@ C {devices/lab_pin.sym} 620 230 0 1 {name=l19 lab=vg2}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l20 lab=vss}
 T {1/95 of the replica, about 0.5 gohm, re-centres dg in 0.2 ms} 640 190 0 0 0.2 0.2 {}
 T {coupling} 0 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cc model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cc model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l21 lab=xi}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l22 lab=dg}
 T {100 ff} 20 490 0 0 0.2 0.2 {}
@@ -51,55 +56,55 @@ C {devices/lab_pin.sym} 300 470 0 0 {name=l23 lab=dg}
 C {devices/lab_pin.sym} 300 530 0 0 {name=l24 lab=vss}
 T {divider, the detector sees about 0.28 of xi} 320 490 0 0 0.2 0.2 {}
 T {rectifier and filter} 0 680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Md1a W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Md1a W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l25 lab=vpf}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l26 lab=dg}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l27 lab=d1a}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l28 lab=vss}
-T {four units in series, a quarter of the reference} 40 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Md1b W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {four units in series, an eighth of the reference} 40 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Md1b W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l29 lab=d1a}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l30 lab=dg}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l31 lab=d1b}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Md1c W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Md1c W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l33 lab=d1b}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l34 lab=dg}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l35 lab=d1c}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=Md1d W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=Md1d W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l37 lab=d1c}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l38 lab=dg}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=Mpf W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=Mpf W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l42 lab=vpf}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l43 lab=vpf}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l44 lab=vdd}
-T {detector mirror diode} 340 790 0 0 0.2 0.2 {}
+T {detector mirror diode, w 4 l 8 for 3% mismatch} 340 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=Cf model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 770 0 0 {name=l45 lab=vpm}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l46 lab=vdd}
 T {1.8 pf with mfr, about 1 ms, bottom plate on vdd} 620 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=Mpm W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=Mpm W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l48 lab=vpm}
 C {devices/lab_pin.sym} 320 1030 0 1 {name=l49 lab=vbcore}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l50 lab=vdd}
-T {detector copy, subtracted from the core bias} 340 990 0 0 0.2 0.2 {}
+T {detector copy, subtracted from the core bias, matched to mpf} 340 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=Mgr W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l67 lab=vpf}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l68 lab=vgf}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l69 lab=vgf}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l70 lab=vpf}
 T {filter replica, lvt for headroom at 1.62 v} 340 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=Mgs W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=Mgs W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1570 0 1 {name=l71 lab=vgf}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l72 lab=vbn}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l72 lab=vg2}
 C {devices/lab_pin.sym} 320 1630 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 320 1600 0 1 {name=l74 lab=vss}
-T {l 20, about iref/10} 340 1590 0 0 0.2 0.2 {}
+T {an eighth of the pool} 340 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=Mfr W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l75 lab=vpf}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l76 lab=vgf}
@@ -113,18 +118,24 @@ C {devices/lab_pin.sym} 880 800 0 0 {name=l52 lab=vbcore}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l53 lab=vbcore}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l54 lab=vdd}
 T {core mirror diode, m2 is 8 of these} 940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Ms1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Ms1a W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l55 lab=vbcore}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l56 lab=vbn}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l56 lab=vg2}
 C {devices/lab_pin.sym} 920 1030 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l58 lab=vss}
-T {one iref, 8 iref in the core at start-up} 940 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Ms2 W=2 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pool, two units copying the reference diode, 8 iref in the core at start-up} 940 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=Ms1b W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1070 0 1 {name=l83 lab=vbcore}
+C {devices/lab_pin.sym} 880 1100 0 0 {name=l84 lab=vg2}
+C {devices/lab_pin.sym} 920 1130 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 920 1100 0 1 {name=l86 lab=vss}
+T {second unit} 940 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Ms2 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l59 lab=vbcore}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l60 lab=vbn}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l60 lab=vg2}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l62 lab=vss}
-T {l 5, offsets the detector's idle current and the filter replica} 940 1190 0 0 0.2 0.2 {}
+T {a quarter of the pool, offsets the detector's idle current and the filter replica} 940 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=Cbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l63 lab=vbcore}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l64 lab=vdd}

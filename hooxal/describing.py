@@ -17,6 +17,7 @@ SERVO_GAIN = 2.5e9
 REFINE = 3
 RAMP = 2e-3
 REGULATOR_STOP = 2.5e-3
+REGULATOR_RUNS = 8
 CORE_STOP = 5e-3
 
 # slow nodes of the regulator, carried from run to run and into the whole-circuit transient
@@ -131,7 +132,8 @@ def regulator(setup, code, op, amplitude):
     A run that has not settled is continued from the state it ended in.
     """
     state = None
-    for attempt in range(4):
+    # near cut-off vbcore is a nA-driven node and needs several runs at slow_cold
+    for attempt in range(REGULATOR_RUNS):
         found = _regulator_run(setup, code, op, amplitude, state, f"regulator_{amplitude * 1e3:03.0f}_{attempt}")
         state = {"vbcore": found["vbcore_avg"]}
         state.update({node: found[node_name(node) + "_avg"] for node in REGULATOR_NODES})
