@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all install netlists layout osc size test check clean
+.PHONY: all install netlists layout osc size crossings test check clean
 
 all: install osc
 
@@ -46,6 +46,20 @@ osc: install netlists
 # corner sizing, outside CI; the printout is committed beside the script
 size: install netlists
 	python3 -m hooxal.sizing --workers 8 --output hooxal/sizing_result.txt
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := refstart rneg bank squarer model
+define crossing
+signoff sim $(2) $(CROSSING_BENCHES) $(3) --samples 0 --out build/crossings/$(1) > build/crossings/$(1).log 2>&1
+grep -v "not measured" build/crossings/$(1).log
+endef
+
+crossings: install netlists layout
+	@mkdir -p build/crossings
+	-$(call crossing,fast_hot_low_supply,signoff/hooxal.toml,--corner fast_hot --at vdd=1.62)
+	-$(call crossing,slow_cold_high_supply,signoff/hooxal.toml,--corner slow_cold --at vdd=1.98)
+	-$(call crossing,ss_low_passives,crossings/passives.toml,--corner ss_low_passives)
+	-$(call crossing,ff_high_passives,crossings/passives.toml,--corner ff_high_passives)
 
 test: install
 	python3 -m pytest -q tests

@@ -13,8 +13,9 @@ from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+# an operating point that fell back to transient stepping can leave the reference in its zero state
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
-                   r"timestep too small|singular matrix|no such vector|failed!", re.I | re.M)
+                   r"timestep too small|singular matrix|no such vector|failed!|transient op", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

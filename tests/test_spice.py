@@ -72,3 +72,8 @@ def test_number_scales():
 def test_number_garbled_fails():
     with pytest.raises(spice.SimulationError):
         spice.number("k20")
+
+
+def test_check_refuses_a_transient_operating_point():
+    with pytest.raises(spice.SimulationError):
+        spice.check("Transient op started\nTransient op finished successfully\niref_na = 57.8\n", ["iref_na"])
