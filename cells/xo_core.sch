@@ -12,9 +12,10 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=vbn}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=vbcore}
 T {pierce device} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cg model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=xi}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=xg}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=xg}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=xi}
 T {0.5 pf, 15x the gate, so the pad dc stays off the gate} 20 -10 0 0 0.2 0.2 {}
+T {bottom plate on xi, so its substrate load falls on the pad and not on the gate} 20 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 lab=xo}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l4 lab=xg}
@@ -62,6 +63,12 @@ C {devices/lab_pin.sym} 1070 270 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1030 300 0 0 {name=l36 lab=vbcore}
 C {devices/lab_pin.sym} 1070 330 0 1 {name=l37 lab=xo}
 C {devices/lab_pin.sym} 1070 300 0 1 {name=l38 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 300 0 0 {name=Mbd W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1270 270 0 1 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 1230 300 0 0 {name=l80 lab=vbcore}
+C {devices/lab_pin.sym} 1270 330 0 1 {name=l81 lab=vbcore}
+C {devices/lab_pin.sym} 1270 300 0 1 {name=l82 lab=vdd}
+T {the diode that m2 copies eight times, one unit} 1290 290 0 0 0.2 0.2 {}
 T {level shift and rf} 0 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mf W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l39 lab=vdd}
@@ -128,13 +135,3 @@ C {devices/lab_pin.sym} 580 1100 0 0 {name=l76 lab=vgx}
 C {devices/lab_pin.sym} 620 1130 0 1 {name=l77 lab=xi}
 C {devices/lab_pin.sym} 620 1100 0 1 {name=l78 lab=vxb}
 T {about 0.8 gohm, sources the pad diode leakage when hot} 640 1090 0 0 0.2 0.2 {}
-T {wire load estimates} 900 980 0 0 0.3 0.3 {}
-C {devices/capa.sym} 900 1100 0 0 {name=Cw1 value=10f m=1}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l79 lab=xi}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l80 lab=vss}
-C {devices/capa.sym} 1050 1100 0 0 {name=Cw2 value=10f m=1}
-C {devices/lab_pin.sym} 1050 1070 0 0 {name=l81 lab=xo}
-C {devices/lab_pin.sym} 1050 1130 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 1200 1100 0 0 {name=Cw3 value=3f m=1}
-C {devices/lab_pin.sym} 1200 1070 0 0 {name=l83 lab=xg}
-C {devices/lab_pin.sym} 1200 1130 0 0 {name=l84 lab=vss}

@@ -76,6 +76,24 @@ about 0.7 Gohm, now sits between the mirror diode and the copy's gate, with the 
 gate side, about 1 ms as the plan intended. The offset sink grew from L 10 to L 5 to take the
 replica's current. The envelope at fast_hot then settled to +3.6% of the ESR.
 
+Rule findings in the first draw of xo_core
+------------------------------------------
+
+Magic's full rules found four kinds of error in the first draw of the core, all mended in its
+script:
+
+- The xi pin left Cg's bottom plate on a metal 3 strip 0.05 um below the plate, joined to it at
+  one end only. Metal 3 that is not part of the plate's own outline must keep 1.34 um from the
+  MIM layer whatever its net (capm.11), and 0.3 um from the plate (met3.2). The strip is now a
+  downward extension of the plate itself.
+- The via stacks that bring the gate and xs up to the top plates had metal 3 pads below the
+  minimum area (met3.6). They now have pads of 0.6 x 0.6 um, 1.34 um clear of both capacitors.
+- The far ends of the three L 20 sinks lay 21 um from the ring, beyond the 15 um that the
+  latch-up rule allows between n-diffusion and a substrate tap (LU.2). Tap lines now run
+  between the stacked sinks and join the ring.
+- At each dummy of the load row, the source via's metal 1 pad and the gate tie left a 0.04 um
+  notch (met1.2). One metal 1 block now covers both.
+
 Plan figures against simulation
 -------------------------------
 

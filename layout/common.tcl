@@ -72,3 +72,34 @@ proc finish {cell} {
     gds write $cell.gds
     quit -noprompt
 }
+
+# the same, mirrored left to right about its centre
+proc mirrored_device {name x y parameters} {
+    global device_cells
+    set key [list $name $parameters]
+    if {![info exists device_cells] || ![dict exists $device_cells $key]} {
+        dict set device_cells $key [magic::gencell_makecell sky130::$name {*}$parameters]
+    }
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell [dict get $device_cells $key] h child 0 0
+}
+
+# joins a one-finger mos's upper gate strip to its source or drain strip (side -1 or 1)
+proc tie_gate {x y pins height side} {
+    set sd [dict get $pins sd]
+    set gate [dict get $pins gate]
+    set strip [dict get $pins strip]
+    rect m1 [expr {$x + $side * ($strip - 0.1)}] [expr {$y + $height / 2.0 - 0.3}] \
+        [expr {$x + $side * ($sd + 0.115)}] [expr {$y + $gate + 0.115}]
+}
+
+# a tap line on local interconnect with its contact and implant, as the kit draws its rings
+proc tap_line {contact diff x0 y0 x1 y1} {
+    rect li [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    if {$y0 == $y1} {
+        rect $contact [expr {$x0 + 0.215}] [expr {$y0 - 0.085}] [expr {$x1 - 0.215}] [expr {$y1 + 0.085}]
+    } else {
+        rect $contact [expr {$x0 - 0.085}] [expr {$y0 + 0.215}] [expr {$x1 + 0.085}] [expr {$y1 - 0.215}]
+    }
+    rect $diff [expr {$x0 - 0.185}] [expr {$y0 - 0.185}] [expr {$x1 + 0.185}] [expr {$y1 + 0.185}]
+}

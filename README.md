@@ -48,6 +48,7 @@ every part that is not built.
 | XO minimum | 729 mV | 862 mV | 544 mV | | osc transient, schematic |
 | XO and follower minima at code 0, 20 kohm | | | 451 mV, 308 mV | ≥ 100 mV, ≥ 50 mV | osc transient, schematic |
 | M1 start-up current and gm, mid code | 233 nA, 5.45 uS | 201 nA, 5.10 uS | 277 nA, 5.75 uS | about 200 nA | a .op of the top by hand, outside CI; ss and ff transistors with typical passives, schematic |
+| M1 start-up gm, xo_core alone (25 nA from vbcore) | 4.46 uS | 4.80 uS | 3.97 uS | 3 to 7 uS (a project row) | core bench, extracted layout |
 | Negative resistance at start-up, code 0 / 63 | 596 / 272 kohm | 498 / 196 kohm | 721 / 480 kohm | ≥ 90 kohm | rneg AC, schematic |
 | Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, schematic |
 | Reference settling after a 10 us / 10 ms ramp | 5.4 us / 0 | 8.4 us / 0 | 3.2 us / 0 | ≤ 1 ms | refstart, schematic |
@@ -69,13 +70,24 @@ down until one reference current pulls its gate low; an off lvt pfet's leakage h
 high before start-up and a 50 fF capacitor lifts it on a fast ramp.
 
 **Core (xo_core).** M1 (nfet, W 5 um, L 1 um) sees XI through a 0.5 pF MIM, so no junction
-touches its gate and the pad keeps a DC of its own. M2 is eight pfet units on vbcore, eight
-times the regulator's diode current, about 200 nA at start-up. An nfet follower on XO drives the
+touches its gate and the pad keeps a DC of its own. M2 is eight pfet units that copy the diode
+Mbd beside them on vbcore, so the core carries eight times the current that the regulator draws
+from vbcore, about 200 nA at start-up. An nfet follower on XO drives the
 gate through Rf, two lvt pfets in weak inversion biased from a replica, about 1.6 Gohm. As the
 amplitude grows, M1's gate DC falls to keep its mean current at M2's; Rf's own rectification
 then lifts the follower output above the gate DC, so XO stays high. The pad is biased one Vsg
 below vdd through another replica-biased lvt pfet of about 0.8 Gohm, which also supplies the ESD
 diodes' leakage when hot.
+
+**Core layout (xo_core).** `layout/xo_core.tcl` places the kit's generated devices and draws
+every wire (`make layout`). The cell is 59.1 x 39.4 um inside a ring of substrate taps on vss.
+The top row holds M2's eight units with Mbd at the centre and a dummy at each end, so the mirror
+has a common centroid. Below it the pad-bias pair (Mxr, Mxb) and the Rf replica with Rf's two
+halves (Mrr, Mrf1, Mrf2) sit side by side in n-wells of their own on vxb and xs. The three long
+sinks are stacked with substrate taps between them, and M1 and the follower sit under Cg. Cxs
+and Cg cover the transistors. Cg's bottom plate is xi, whose pad capacitance dwarfs the plate's
+own to the substrate, and its top plate is M1's gate, screened from the wiring below by the
+bottom plate. Extraction puts about 5 fF from the gate to everything but xi.
 
 **Amplitude regulator (xo_amp_reg).** A capacitive divider takes about 0.28 of XI to the gate
 of a detector nfet a quarter the size of a diode-connected reference unit; an nfet resistance
