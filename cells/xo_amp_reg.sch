@@ -112,12 +112,6 @@ C {devices/lab_pin.sym} 620 1430 0 1 {name=l77 lab=vpm}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l78 lab=vpf}
 T {1/76 of the replica, about 0.7 gohm, keeps the detector ripple off vbcore} 640 1390 0 0 0.2 0.2 {}
 T {core bias} 900 680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=Mpd W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l52 lab=vbcore}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l53 lab=vbcore}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l54 lab=vdd}
-T {core mirror diode, m2 is 8 of these} 940 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Ms1a W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l55 lab=vbcore}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l56 lab=vg2}

@@ -81,7 +81,7 @@ PARAMETERS = (
     Parameter("m1_w", "W", (("xo_core", "XM1"),), 2.0, 10.0),
     Parameter("m1_l", "L", (("xo_core", "XM1"),), 0.5, 2.0),
     # the regulator's diode is a ninth M2 unit, so it keeps the units' length
-    Parameter("m2_l", "L", tuple(("xo_core", f"XM2{unit}") for unit in "abcdefgh") + (("xo_amp_reg", "XMpd"),),
+    Parameter("m2_l", "L", tuple(("xo_core", f"XM2{unit}") for unit in "abcdefgh") + (("xo_core", "XMbd"),),
               2.0, 8.0),
     Parameter("res_l", "L", tuple(("xo_bias", f"XR{segment}") for segment in range(1, 5)), 90.0, 150.0),
     # the kit bins nfet_01v8 up to L 20.2 um, and below L 10 the follower would carry more than a

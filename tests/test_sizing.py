@@ -47,6 +47,7 @@ CORE = """** sch_path: /somewhere/cells/xo_core.sch
 XCg xi xg sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 XM1 xo xg vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
 {units}
+XMbd vbcore vbcore vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 mult=1 m=1
 XMf vdd xo xs vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=1
 XMfs xs vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 mult=1 m=1
 XMrs vgr vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 mult=1 m=1
@@ -60,8 +61,8 @@ OTHERS = {
     "xo_bias": ".subckt xo_bias vdd vss vbn vbp\n"
                + "".join(f"XR{k} r{k} r{k - 1} vss sky130_fd_pr__res_xhigh_po_0p35 L=118 mult=1 m=1\n" for k in range(1, 5))
                + "XC1 start vdd sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1\n.ends\n",
-    "xo_amp_reg": ".subckt xo_amp_reg vdd vss xi vbn vbp vbcore\n"
-                  "XMpd vbcore vbcore vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 mult=1 m=1\n.ends\n",
+    "xo_amp_reg": ".subckt xo_amp_reg vdd vss xi vbp vbcore\n"
+                  "XMs1a vbcore vg2 vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=1 m=1\n.ends\n",
     "xo_cap_bank": ".subckt xo_cap_bank vdd vss vbn vbp pin t0 t1 t2 t3 t4 t5\n"
                    "XMs0 b0 g0 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 mult=1 m=1\n.ends\n",
     "xo_squarer": ".subckt xo_squarer vdd vss xi vbn vbp clk\n"
@@ -71,7 +72,7 @@ OTHERS = {
 TOP = """.subckt hooxal vdd vss xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk
 xbias vdd vss vbn vbp xo_bias
 xcore vdd vss xi xo vbn vbcore xo_core
-xreg vdd vss xi vbn vbp vbcore xo_amp_reg
+xreg vdd vss xi vbp vbcore xo_amp_reg
 xbankxi vdd vss vbn vbp xi trim0 trim1 trim2 trim3 trim4 trim5 xo_cap_bank
 xbankxo1 vdd vss vbn vbp xo trim0 trim1 trim2 trim3 trim4 trim5 xo_cap_bank
 xbankxo2 vdd vss vbn vbp xo trim0 trim1 trim2 trim3 trim4 trim5 xo_cap_bank
@@ -245,9 +246,10 @@ def test_missing_netlist_fails(netlists):
 
 
 def test_area_counts_the_sized_devices(netlists):
-    # M1 5, M2 and the diode 9 x 8, three sinks 3 x 40, four resistor segments 4 x 0.35 x 118,
-    # follower 1, three bank switches 3 x 1.5 and the squarer 4; the MIM and the wire load left out
-    expected = 5 + 72 + 120 + 165.2 + 1 + 4.5 + 4
+    # M1 5, M2 and its diode 9 x 8, three sinks 3 x 40, four resistor segments 4 x 0.35 x 118,
+    # follower 1, a regulator pool unit 8, three bank switches 3 x 1.5 and the squarer 4; the MIM
+    # and the wire load left out
+    expected = 5 + 72 + 120 + 165.2 + 1 + 8 + 4.5 + 4
     top = netlists / "hooxal.spice"
     assert sizing.area(present(), netlists, top) == pytest.approx(expected, abs=1e-9)
     larger = dict(present(), m1_w=10.0, m2_l=8.0, res_l=150.0)
@@ -257,7 +259,7 @@ def test_area_counts_the_sized_devices(netlists):
 def test_commands_move_every_copy_and_both_codes():
     corner = {"name": "slow_cold", "vdd": 1.62}
     lines = sizing.commands(corner, present())
-    assert "alterparam xo_core m2_l=4" in lines and "alterparam xo_amp_reg m2_l=4" in lines
+    assert "alterparam xo_core m2_l=4" in lines and "alterparam xo_amp_reg m2_l=4" not in lines
     assert "alterparam xo_bias res_l=118" in lines
     reset = lines.index("reset")
     assert all(line.startswith(("alterparam", "destroy")) for line in lines[:reset])
