@@ -99,12 +99,27 @@ C {devices/lab_pin.sym} 280 1400 0 0 {name=l68 lab=vgf}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l69 lab=vgf}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l70 lab=vpf}
 T {filter replica, lvt for headroom at 1.62 v} 340 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=Mgs W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1570 0 1 {name=l71 lab=vgf}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l72 lab=vg2}
-C {devices/lab_pin.sym} 320 1630 0 1 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 320 1600 0 1 {name=l74 lab=vss}
-T {an eighth of the pool} 340 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=Mgsa W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l90 lab=vgf}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l91 lab=vg2}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l92 lab=g1}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l93 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1700 0 0 {name=Mgsb W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1670 0 1 {name=l94 lab=g1}
+C {devices/lab_pin.sym} 280 1700 0 0 {name=l95 lab=vg2}
+C {devices/lab_pin.sym} 320 1730 0 1 {name=l96 lab=g2}
+C {devices/lab_pin.sym} 320 1700 0 1 {name=l97 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=Mgsc W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1770 0 1 {name=l98 lab=g2}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l99 lab=vg2}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l100 lab=g3}
+C {devices/lab_pin.sym} 320 1800 0 1 {name=l101 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1900 0 0 {name=Mgsd W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1870 0 1 {name=l102 lab=g3}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l103 lab=vg2}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 320 1900 0 1 {name=l105 lab=vss}
+T {four units in series, an eighth of the pool} 340 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=Mfr W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l75 lab=vpf}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l76 lab=vgf}
@@ -124,12 +139,17 @@ C {devices/lab_pin.sym} 880 1100 0 0 {name=l84 lab=vg2}
 C {devices/lab_pin.sym} 920 1130 0 1 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 920 1100 0 1 {name=l86 lab=vss}
 T {second unit} 940 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Ms2 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=Ms2a W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l59 lab=vbcore}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l60 lab=vg2}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 920 1230 0 1 {name=l61 lab=s2}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l62 lab=vss}
-T {a quarter of the pool, offsets the detector's idle current and the filter replica} 940 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=Ms2b W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1270 0 1 {name=l110 lab=s2}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l111 lab=vg2}
+C {devices/lab_pin.sym} 920 1330 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 920 1300 0 1 {name=l113 lab=vss}
+T {two units in series, a quarter of the pool, offsets the detector's idle current and the filter replica} 940 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=Cbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l63 lab=vbcore}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l64 lab=vdd}
