@@ -15,6 +15,7 @@ CODE = 32
 AMPLITUDES = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
 SERVO_GAIN = 2.5e9
 REFINE = 3
+LOWEST_AMPLITUDE = 0.01
 RAMP = 2e-3
 REGULATOR_STOP = 2.5e-3
 REGULATOR_RUNS = 8
@@ -251,6 +252,8 @@ class Solution:
 
     def at(self, key, source):
         """A figure of the open-loop benches (source 1 regulator, 2 core) at the equilibrium amplitude."""
+        if not self.rows:
+            raise measure.MeasureError("there is no oscillation to take a figure from")
         amplitudes = [row[0] for row in self.rows]
         return float(np.interp(self.amplitude, amplitudes, [row[source][key] for row in self.rows]))
 
@@ -273,6 +276,10 @@ def solve(setup, code, esr):
     """Rneg(A) of the core under the regulator, and the amplitude where it falls to esr."""
     op, y = operating_point(setup, code)
     _, passive = operating_point(setup, code, core_off=True)
+    startup = admittance.arm_impedance(*y).real
+    if startup < esr:
+        print(f"* start-up negative resistance {startup / 1e3:.4g} kohm is below the ESR: the crystal cannot start")
+        return Solution(op, y, passive, None, [], 0.0)
     _, network = operating_point(setup, code, core_off=True, open_loop=True)
 
     # XO's swing against XI's at the transconductance that just pays the crystal's loss
@@ -292,6 +299,18 @@ def solve(setup, code, esr):
         print(_row_text(amplitude, reg, bench, rneg))
         if rneg < esr:
             break
+
+    # a crossing below the first grid point is bracketed by halving towards zero
+    while rows[0][3] < esr:
+        amplitude = rows[0][0] / 2
+        if amplitude < LOWEST_AMPLITUDE:
+            raise measure.MeasureError(f"the negative resistance is below {esr:g} ohm down to {rows[0][0]:g} V")
+        reg = regulator(setup, code, op, amplitude)
+        bench = core(setup, code, op, network, amplitude, reg["vbcore"], ratio,
+                     {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]})
+        rneg = rneg_at(passive, bench["gm"])
+        rows.insert(0, (amplitude, reg, bench, rneg))
+        print(_row_text(amplitude, reg, bench, rneg))
 
     # points at the interpolated crossing, since the regulator bends the curve sharply
     for _ in range(REFINE):

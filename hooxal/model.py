@@ -11,8 +11,9 @@ def main():
 
     print(f"iref_na = {solution.op['iref_na']:.5g}")
     print(f"startup_rneg_kohm = {solution.startup_rneg / 1e3:.5g}")
-    print(f"vbcore_v = {solution.at('vbcore', 1):.5g}")
-    print(f"gm_us = {solution.at('gm', 2) * 1e6:.5g}")
+    if solution.rows:
+        print(f"vbcore_v = {solution.at('vbcore', 1):.5g}")
+        print(f"gm_us = {solution.at('gm', 2) * 1e6:.5g}")
     print(f"xi_amplitude_mv = {solution.amplitude * 1e3:.5g}")
 
 

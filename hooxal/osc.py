@@ -50,6 +50,8 @@ def main():
     code = int(spice.number(setup.params.get("code", CODE)))
     esr = spice.number(setup.params.get("esr", crystal.ESR_MAX))
     solution = describing.solve(setup, code, esr)
+    if not solution.rows:
+        raise measure.MeasureError("the crystal cannot start, so there is no equilibrium to start the transient at")
     op = solution.op
     target = solution.amplitude
     print(f"iref_na = {op['iref_na']:.4g}")

@@ -1,0 +1,39 @@
+import pytest
+
+from hooxal import describing, spice
+
+
+def test_active_transconductance_takes_out_the_run_network():
+    # 1 uS measured, the network's own y21 of 20 nS and y22 of 50 nS with XO at -0.5 XI
+    network = (0j, 0j, complex(20e-9, 3e-6), complex(50e-9, 8e-6))
+    found = describing.active_transconductance(1e-6, network, 0.5)
+    assert found == pytest.approx(1e-6 - 20e-9 + 25e-9, rel=1e-12)
+
+
+def test_active_transconductance_sign_of_the_ratio():
+    network = (0j, 0j, 0j, complex(100e-9, 0))
+    assert describing.active_transconductance(1e-6, network, 0.5) > describing.active_transconductance(1e-6, network, 0.25)
+
+
+def test_open_loop_top_keeps_the_first_blocks(tmp_path, monkeypatch):
+    (tmp_path / "top").mkdir()
+    (tmp_path / "top" / "hooxal.spice").write_text(
+        "* top\n.subckt hooxal vdd vss xi xo t0 t1 t2 t3 t4 t5 clk\n"
+        "xbias vdd vss vbn vbp xo_bias\nxcore vdd vss xi xo vbn vbcore xo_core\n"
+        "xreg vdd vss xi vbp vbcore xo_amp_reg\nxbankxi vdd vss vbn vbp xi t0 t1 t2 t3 t4 t5 xo_cap_bank\n"
+        "xsquarer vdd vss xi vbn vbp clk xo_squarer\n.ends hooxal\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    text = describing.open_loop_top()
+    assert text.splitlines()[0] == ".subckt hooxal_open vdd vss xi xo t0 t1 t2 t3 t4 t5 clk"
+    assert "xreg vdd vss xi vbp vbcore xo_amp_reg" in text
+    assert "xbankxi" not in text and "xsquarer" not in text
+
+
+def test_open_loop_top_refuses_another_order(tmp_path, monkeypatch):
+    (tmp_path / "top").mkdir()
+    (tmp_path / "top" / "hooxal.spice").write_text(
+        ".subckt hooxal vdd vss xi xo clk\nxcore vdd vss xi xo vbn vbcore xo_core\n"
+        "xbias vdd vss vbn vbp xo_bias\nxreg vdd vss xi vbp vbcore xo_amp_reg\n.ends hooxal\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        describing.open_loop_top()
