@@ -135,6 +135,23 @@ script:
 - At each dummy of the load row, the source via's metal 1 pad and the gate tie left a 0.04 um
   notch (met1.2). One metal 1 block now covers both.
 
+Amplitude under mismatch at slow_cold
+-------------------------------------
+
+The model bench at slow_cold and code 63 solved 216 mV on the first circuit, and its twelve
+fixed-seed samples ran from 185 to 259 mV, so the amplitude row failed under mismatch. The set point
+is where the detector's rectified current reaches the pool less the core's need over eight, so
+every current in that balance counts. Three pairs dominated: the detector's reference current
+came through a pfet copy of vbp (W 2 L 4, about 6% a device) while the pool came through vbn, and
+the mirror from the detector to vbcore was another W 2 L 4 pfet pair. The regulator now makes
+its own reference diode from one pfet copy and mirrors the pool, the offset and the filter replica
+from it, so that copy's error scales both sides alike. Every nfet on that diode is one W 2 L 4
+unit (the detector four in series, an eighth of the two-unit reference), and the mirror to
+vbcore is W 4 L 8. The detector at an eighth raised the set point, and a larger coupling MIM
+(Cc 8.5 um against 7 um) raised the divider's share so that the exponential works at a steeper
+point. At slow_cold and code 63 the same twelve seeds then gave 233 to 259 mV, 246 mV nominal
+(model bench, schematic core and regulator with the extracted reference).
+
 Plan figures against simulation
 -------------------------------
 
