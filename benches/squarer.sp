@@ -34,8 +34,10 @@ save v(clk) v(vdd) v(xi) i(vsense) v(xdut.gate1) v(xdut.trip)
 run
 
 * operating point check
+* the re-centring stacks carry a few pA, so their junction leakage leaves
+* gate1 up to about 2 mV from trip at the operating point
 let trip = v(xdut.trip)[0]
-if abs(v(xdut.gate1)[0] - trip) gt 1m
+if abs(v(xdut.gate1)[0] - trip) gt 5m
   echo "Error: gate1 did not start at the trip level"
 end
 

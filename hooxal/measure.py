@@ -60,6 +60,44 @@ def duty_cycle(time, value, level):
     return 100 * np.sum(inside - rises[:-1]) / (rises[-1] - rises[0])
 
 
+def cycle_duties(time, value, level):
+    """Each period from one rising edge to the next: its start, its end and its duty in percent."""
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    # crossings of one level alternate, so the first fall after each rise closes its high time
+    following = np.searchsorted(falls, rises[:-1])
+    duties = 100 * (falls[following] - rises[:-1]) / (rises[1:] - rises[:-1]) if len(rises) > 1 else np.array([])
+    return rises[:-1], rises[1:], duties
+
+
+def recovery_time(time, value, level, start, period, low, high):
+    """Time from start until the duty of every period stays between low and high, in percent.
+
+    A period also fails when it is not within half a period of the nominal one, and so does a wait
+    of more than one and a half periods for an edge. A waveform that is still failing, or has
+    stopped, at its end gives the run length after start.
+    """
+    time, value = _series(time, value)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the waveform")
+    if not (period > 0 and low < high):
+        raise MeasureError("the period must be positive and the band must not be empty")
+    run = time[-1] - start
+    begins, ends, duties = cycle_duties(time, value, level)
+    rises = crossings(time, value, level, rising=True)
+    late = rises[rises > start]
+    if len(late) == 0 or time[-1] - rises[-1] > 1.5 * period:
+        return run
+    length = ends - begins
+    bad = (duties < low) | (duties > high) | (np.abs(length - period) > 0.5 * period)
+    failing = list(ends[bad & (ends > start)])
+    if late[0] - start > 1.5 * period:
+        failing.append(late[0])
+    if len(ends) == 0 or bad[-1]:
+        return run
+    return max(failing) - start if failing else 0.0
+
+
 def mean_between(time, value, start, end):
     """Time average of value from start to end, by the trapezoid rule."""
     time, value = _series(time, value)
