@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 2820 770 0 1 {name=l301 lab=rn1}
 C {devices/lab_pin.sym} 2780 800 0 0 {name=l302 lab=vgn}
 C {devices/lab_pin.sym} 2820 830 0 1 {name=l303 lab=trip}
 C {devices/lab_pin.sym} 2820 800 0 1 {name=l304 lab=vss}
-T {l 17 units, the ss model rejects w 0.42 at l 19 to 20} 2890 790 0 0 0.2 0.2 {}
+T {l 17 units, the kit has no w 0.42 model above l 20} 2890 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1000 0 0 {name=M40 W=0.42 L=17 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 970 0 1 {name=l305 lab=rn2}
 C {devices/lab_pin.sym} 2780 1000 0 0 {name=l306 lab=vgn}

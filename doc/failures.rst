@@ -76,6 +76,81 @@ about 0.7 Gohm, now sits between the mirror diode and the copy's gate, with the 
 gate side, about 1 ms as the plan intended. The offset sink grew from L 10 to L 5 to take the
 replica's current. The envelope at fast_hot then settled to +3.6% of the ESR.
 
+Squarer input re-centred by leakage alone
+-----------------------------------------
+
+The squarer's gate1 was held at trip by two lvt pfets with their gates on their own middle node,
+which pass only their off-state leakage, about 1 pA at tt. gate1 therefore followed XI's DC in
+about 30 ms at tt and 0.45 s at slow_cold, while that DC falls by about 205 mV during start-up, and
+the duty sat near 18 or 82% for about half a second. gate1 is now re-centred through MOS
+resistances biased from replicas on trip. With no swing, a 10 mV step of XI's DC decays with a time
+constant of 0.68 ms at tt, 0.98 ms at slow_cold and 0.35 ms at fast_hot (squarer alone, schematic,
+run by hand). Under a 200 mV sine, a step of 0.21 V leaves at most two cycles outside 40 to 60% at
+any corner, and a step up leaves none (squarer_step, worst cycle 59.6% at slow_cold), because the
+resistances conduct far more when gate1 is both offset and swinging.
+
+A one-sided re-centring resistance rectified the swing
+------------------------------------------------------
+
+A replica-biased nfet from trip to gate1, as in the regulator's detector, conducts exponentially
+when gate1 swings below trip and saturates above it, so gate1's DC rose until its mean current was
+zero. With the nfet stack alone, gate1 sat 81 mV above trip at 200 mV and 245 mV above it at 450
+mV, and the duty was 70.7% and 78.8% at tt (squarer alone, schematic, run by hand). An lvt pfet
+stack biased from its own replica now sits in parallel, so the pair conducts alike in both
+directions and only the ratio of the two stacks' currents shifts gate1. The pfet stack was
+shortened from two L 10 units to two L 7 units to centre the duty at tt, which moved it from 51.9%
+to 50.3% at 200 mV.
+
+pfet replica out of saturation at fast_hot
+------------------------------------------
+
+trip sits at 0.42 to 0.53 V, so a regular pfet replica, or one with its well on vdd, would need its
+gate below vss. An lvt replica of W 32 with its well on trip ran at a source-gate voltage of 16 mV
+at fast_hot, where the lvt pfet's current at zero bias is close to the 4.5 nA it carries. Its drain
+was then out of saturation, its stack carried 2.5 times the nfet stack's current, and gate1 sat 14
+mV below trip in oscillation. The wells of the pfet replica and its stack now sit on vgn, about 0.4
+V above trip, whose body effect raises that voltage to about 60 mV at fast_hot and keeps the
+stack's p+ ends reverse-biased while gate1 swings above trip.
+
+Junction leakage inside the resistance stacks
+---------------------------------------------
+
+The stacks carry only a few pA, and each inner node of a stack loses about 1 pA through the
+junctions that the schematic gives every device. With five W 0.42 L 10 nfets in series, the
+operating point left gate1 3.8 to 6.1 mV below trip, and the duty bench's check of 1 mV rejected
+it. The nfet stack is now three L 17 units (the kit has no model for W 0.42 above L 20), so the
+inner leaks of the two stacks largely cancel at gate1: 1.5 mV at tt, 1.7 mV at slow_cold and 1.3 mV
+at fast_hot. The duty bench now accepts 5 mV, still far below what a failed operating point leaves.
+
+Half-size mirrors from narrow devices
+-------------------------------------
+
+The local bias diodes were first fed at half a unit from devices of half the width (W 1). The
+narrow devices are not half a unit: an nfet unit mirrored from the local diode carried 63 nA
+against 30.9 nA from the shared vbn, and a pfet unit from the local diode 13 nA. Each half-unit
+feed and each local diode is now a stack of two full units, which mirrors within 8% (33.4 against
+30.9 nA for the nfet unit at tt).
+
+Squarer kick-back on the shared bias lines
+------------------------------------------
+
+The first stage's tail and load, and the Schmitt trigger's starving devices, sat on the shared vbn
+and vbp lines, which also bias the regulator and the core. At 0.8 mV on XI the squarer put 154 uV
+of 32.768 kHz ripple on vbn, and at 200 mV it put 132 uV on vbn and 438 uV on vbp (squarer_kick at
+tt, squarer alone with the duty bench's reference stand-in, schematic). Every squarer device now
+takes its bias from local diodes with 1 pF each, fed through half-unit stacks from the shared
+lines. The same bench then reads 0.015 uV on vbn and 0.0001 uV on vbp at 0.8 mV, and 0.11 uV and
+0.009 uV at 200 mV. The local stacks and the replica feed cost about 30 nA, so the squarer draws 82
+nA at tt and 200 mV, against 52 nA before.
+
+Squarer slicing offset under mismatch
+-------------------------------------
+
+Twelve fixed seeds at tt and 200 mV put the squarer's duty between 48.3 and 51.3% and its slicing
+offset at XI between -10.7 and +8.0 mV, with a sigma of 5.6 mV (the squarer bench under mismatch,
+schematic). The circuit before these changes gave 47.0 to 51.6% and -18.9 to +9.8 mV on the same
+seeds.
+
 Plan figures against simulation
 -------------------------------
 
