@@ -12,13 +12,15 @@ from . import admittance, crystal, measure, spice
 FREQ = crystal.F_NOMINAL
 PERIOD = 1 / FREQ
 CODE = 32
-AMPLITUDES = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
+AMPLITUDES = [0.2, 0.3, 0.4, 0.5, 0.6]
 SERVO_GAIN = 2.5e9
 REFINE = 3
 LOWEST_AMPLITUDE = 0.01
+POINTS = 50
 RAMP = 2e-3
-REGULATOR_STOP = 2.5e-3
-REGULATOR_RUNS = 8
+REGULATOR_STOP = 2e-3
+REGULATOR_RUNS = 4
+REGULATOR_SETTLED = 0.01
 CORE_STOP = 5e-3
 
 # slow nodes of the regulator, carried from run to run and into the whole-circuit transient
@@ -127,21 +129,68 @@ print y12_re y12_im y22_re y22_im
     return found, y
 
 
-def regulator(setup, code, op, amplitude):
+def bias_curve(setup, code, op):
+    """The current that holds vbcore at each voltage with XI still, from below vbcore_dc up to vdd.
+
+    It is what the regulator's pool sinks less its mirror and the core-bias diode source, so the
+    regulator's output at any amplitude, read at one vbcore, turns into the vbcore that it sets.
+    """
+    start = op["vbcore_dc"] - 0.1
+    deck = setup.preamble("* vbcore held against the core-bias diode and the regulator") + f"""
+{open_loop_top()}
+{whole_circuit(code, "hooxal_open")}
+Vxo xo 0 {op['xo_dc']}
+Vxi xi 0 {op['xi_dc']}
+Vbias xdut.vbcore 0 {start:.6g}
+.control
+dc Vbias {start:.6g} {setup.vdd:.6g} 5m
+let ibias = -i(Vbias)
+wrdata bias_curve.txt ibias
+let swept = 1
+print swept
+.endc
+"""
+    spice.run(setup, "bias_curve", deck, ["swept"])
+    voltage, (current,) = spice.read_table(setup.folder / "bias_curve.txt", 1)
+    if np.any(np.diff(current) < -1e-12):
+        raise spice.SimulationError("the vbcore holding current does not rise steadily with vbcore")
+    return voltage, current
+
+
+def regulator(setup, code, op, curve, amplitude):
     """vbcore and the regulator's slow nodes with XI driven at one amplitude, XO held at its DC.
 
-    A run that has not settled is continued from the state it ended in.
+    vbcore is held at its start-up value, where the regulator's mirrors stay saturated, and the
+    change of the holding current is the change of the regulator's output. The bias curve then
+    gives the vbcore at which the core-bias diode takes that output. A run that has not settled is
+    continued from the state it ended in.
     """
     state = None
-    # near cut-off vbcore is a nA-driven node and needs several runs at slow_cold
     for attempt in range(REGULATOR_RUNS):
         found = _regulator_run(setup, code, op, amplitude, state, f"regulator_{amplitude * 1e3:03.0f}_{attempt}")
-        state = {"vbcore": found["vbcore_avg"]}
-        state.update({node: found[node_name(node) + "_avg"] for node in REGULATOR_NODES})
-        if abs(found["vbcore_avg"] - found["vbcore_early"]) <= 2e-3:
+        state = {node: found[node_name(node) + "_avg"] for node in REGULATOR_NODES}
+        moving = abs(found["ihold_avg"] - found["ihold_early"])
+        if moving <= REGULATOR_SETTLED * max(abs(found["ihold_avg"]), op["iref_na"] * 1e-9):
+            state["ihold"] = found["ihold_avg"]
+            state["vbcore"] = bias_voltage(curve, op["vbcore_dc"], found["ihold_avg"])
             return state
-    raise spice.SimulationError(f"regulator at {amplitude:g} V: vbcore still moving by "
-                                f"{(found['vbcore_avg'] - found['vbcore_early']) * 1e3:.1f} mV")
+    raise spice.SimulationError(f"regulator at {amplitude:g} V: its output still moving by {moving * 1e9:.2f} nA")
+
+
+def bias_voltage(curve, held, ihold):
+    """vbcore at which the bias curve's holding current equals its value at the held vbcore less ihold.
+
+    A detector that takes more makes ihold fall, and vbcore rises along the curve until the core-bias
+    diode gives way. Past the curve's end the regulator takes more than the pool, and vbcore sits at
+    vdd.
+    """
+    voltage, current = curve
+    target = float(np.interp(held, voltage, current)) - ihold
+    if target <= current[0]:
+        raise measure.MeasureError(f"vbcore falls below {voltage[0]:.3f} V, the start of the bias curve")
+    if target >= current[-1]:
+        return float(voltage[-1])
+    return float(np.interp(target, current, voltage))
 
 
 def _regulator_run(setup, code, op, amplitude, state, name):
@@ -151,8 +200,7 @@ def _regulator_run(setup, code, op, amplitude, state, name):
         drive, ics = f"{amplitude}*min(time/0.3m, 1)", ""
     else:
         drive = f"{amplitude}"
-        ics = ".ic v(xdut.vbcore)={:.6g} ".format(state["vbcore"])
-        ics += " ".join(f"v(xdut.{node})={state[node]:.6g}" for node in REGULATOR_NODES)
+        ics = ".ic " + " ".join(f"v(xdut.{node})={state[node]:.6g}" for node in REGULATOR_NODES)
     nodes = "\n".join(f"meas tran {node_name(node)}_avg avg v(xdut.{node}) {window}" for node in REGULATOR_NODES)
     deck = setup.preamble(f"* regulator open loop at {amplitude * 1e3:g} mV") + f"""
 {open_loop_top()}
@@ -160,16 +208,18 @@ def _regulator_run(setup, code, op, amplitude, state, name):
 Vxo xo 0 {op['xo_dc']}
 Bxi xis 0 V = {op['xi_dc']} + {drive}*sin(2*pi*{FREQ}*time)
 Rxi xis xi 1k
+Vbias xdut.vbcore 0 {op['vbcore_dc']}
 {ics}
-.tran {PERIOD / 100:.6e} {stop:.6e} 0 {PERIOD / 100:.6e}
+.tran {PERIOD / POINTS:.6e} {stop:.6e} 0 {PERIOD / POINTS:.6e}
 .control
 run
-meas tran vbcore_avg avg v(xdut.vbcore) {window}
-meas tran vbcore_early avg v(xdut.vbcore) from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
+let ibias = -i(Vbias)
+meas tran ihold_avg avg ibias {window}
+meas tran ihold_early avg ibias from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
 {nodes}
 .endc
 """
-    wanted = ["vbcore_avg", "vbcore_early"] + [node_name(node) + "_avg" for node in REGULATOR_NODES]
+    wanted = ["ihold_avg", "ihold_early"] + [node_name(node) + "_avg" for node in REGULATOR_NODES]
     return spice.run(setup, name, deck, wanted)
 
 
@@ -206,7 +256,7 @@ Vmxo xob xo 0
 Bservo ydc 0 I = {SERVO_GAIN}*i(Vmxo)
 Cservo ydc 0 1
 .ic v(ydc)={state['xo_dc']} v(xdut.xcore.xg)={state['xg_dc']}
-.tran {PERIOD / 100:.6e} {stop:.6e} 0 {PERIOD / 100:.6e}
+.tran {PERIOD / POINTS:.6e} {stop:.6e} 0 {PERIOD / POINTS:.6e}
 .control
 run
 meas tran ixo avg i(Vmxo) {window}
@@ -281,6 +331,7 @@ def solve(setup, code, esr):
         print(f"* start-up negative resistance {startup / 1e3:.4g} kohm is below the ESR: the crystal cannot start")
         return Solution(op, y, passive, None, [], 0.0)
     _, network = operating_point(setup, code, core_off=True, open_loop=True)
+    curve = bias_curve(setup, code, op)
 
     # XO's swing against XI's at the transconductance that just pays the crystal's loss
     gm_loss = optimize.brentq(lambda gm: rneg_at(passive, gm) - esr, 0.0, y[2].real)
@@ -291,7 +342,7 @@ def solve(setup, code, esr):
     rows = []
     previous = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]}
     for amplitude in AMPLITUDES:
-        reg = regulator(setup, code, op, amplitude)
+        reg = regulator(setup, code, op, curve, amplitude)
         bench = core(setup, code, op, network, amplitude, reg["vbcore"], ratio, previous)
         previous = {"amplitude": amplitude, "vbcore": reg["vbcore"], "xo_dc": bench["xo_dc"], "xg_dc": bench["xg_dc"]}
         rneg = rneg_at(passive, bench["gm"])
@@ -305,7 +356,7 @@ def solve(setup, code, esr):
         amplitude = rows[0][0] / 2
         if amplitude < LOWEST_AMPLITUDE:
             raise measure.MeasureError(f"the negative resistance is below {esr:g} ohm down to {rows[0][0]:g} V")
-        reg = regulator(setup, code, op, amplitude)
+        reg = regulator(setup, code, op, curve, amplitude)
         bench = core(setup, code, op, network, amplitude, reg["vbcore"], ratio,
                      {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]})
         rneg = rneg_at(passive, bench["gm"])
@@ -321,7 +372,7 @@ def solve(setup, code, esr):
         lower = max((row for row in rows if row[0] < guess), key=lambda row: row[0])
         # keep each new point inside the bracket, so that a knee in the curve still closes it
         guess = min(max(guess, lower[0] + 0.1 * (upper - lower[0])), upper - 0.1 * (upper - lower[0]))
-        reg = regulator(setup, code, op, guess)
+        reg = regulator(setup, code, op, curve, guess)
         bench = core(setup, code, op, network, guess, reg["vbcore"], ratio,
                      {"amplitude": lower[0], "vbcore": lower[1]["vbcore"],
                       "xo_dc": lower[2]["xo_dc"], "xg_dc": lower[2]["xg_dc"]})
