@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all install netlists layout osc size crossings test check clean
+.PHONY: all install netlists layout osc size crossings growth test check clean
 
 all: install osc
 
@@ -58,8 +58,12 @@ crossings: install netlists layout
 	@mkdir -p build/crossings
 	-$(call crossing,fast_hot_low_supply,signoff/hooxal.toml,--corner fast_hot --at vdd=1.62)
 	-$(call crossing,slow_cold_high_supply,signoff/hooxal.toml,--corner slow_cold --at vdd=1.98)
-	-$(call crossing,ss_low_passives,crossings/passives.toml,--corner ss_low_passives)
-	-$(call crossing,ff_high_passives,crossings/passives.toml,--corner ff_high_passives)
+	-$(call crossing,ss_low_passives,outside/passives.toml,--corner ss_low_passives)
+	-$(call crossing,ff_high_passives,outside/passives.toml,--corner ff_high_passives)
+
+# envelope growth from the start-up operating point against rneg's AC, outside CI
+growth: install netlists layout
+	signoff sim outside/growth.toml growth --corner tt --samples 0 --out build/growth
 
 test: install
 	python3 -m pytest -q tests

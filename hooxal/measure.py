@@ -200,3 +200,38 @@ def equilibrium(amplitudes, resistances, target):
     lower = upper - 1
     return optimize.brentq(lambda a: np.interp(a, amplitudes[lower:upper + 1], excess[lower:upper + 1]),
                            amplitudes[lower], amplitudes[upper])
+
+
+def cycle_fundamentals(time, value, period):
+    """Magnitude of the fundamental in each whole period from the start, with the centre time of each.
+
+    Each period is fitted with a straight line and a sine together, so a DC that drifts under a
+    small swing does not read as swing.
+    """
+    time, value = _series(time, value)
+    count = int((time[-1] - time[0]) / period * (1 + 1e-9))
+    if count < 2:
+        raise MeasureError("fewer than two whole periods")
+    centres, magnitudes = [], []
+    for index in range(count):
+        start = time[0] + index * period
+        inside = (time >= start) & (time <= start + period)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError("fewer than eight points in a period")
+        grid = start + (np.arange(64) + 0.5) * period / 64
+        sampled = np.interp(grid, time, value)
+        phase = 2 * np.pi * grid / period
+        basis = np.column_stack([np.ones_like(grid), grid - start, np.cos(phase), np.sin(phase)])
+        coefficients = np.linalg.lstsq(basis, sampled, rcond=None)[0]
+        centres.append(start + period / 2)
+        magnitudes.append(float(np.hypot(coefficients[2], coefficients[3])))
+    return np.array(centres), np.array(magnitudes)
+
+
+def growth_rate(time, value, period):
+    """d(ln A)/dt in 1/s from a straight-line fit of the log of each period's fundamental."""
+    centres, magnitudes = cycle_fundamentals(time, value, period)
+    if np.any(magnitudes <= 0):
+        raise MeasureError("a period with no swing")
+    slope, _ = np.polyfit(centres, np.log(magnitudes), 1)
+    return slope

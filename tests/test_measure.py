@@ -200,3 +200,32 @@ class TestMeanBetween:
         time = np.linspace(0, 1e-3, 101)
         with pytest.raises(measure.MeasureError):
             measure.mean_between(time, time, 0.0, 2e-3)
+
+
+def test_growth_rate_known_answer():
+    period = 1 / 32768
+    time = np.linspace(0, 100 * period, 100 * 200 + 1)
+    value = 0.7 + 0.001 * time + 1e-3 * np.exp(25.0 * time) * np.sin(2 * np.pi * time / period)
+    assert measure.growth_rate(time, value, period) == pytest.approx(25.0, rel=0.02)
+
+
+def test_growth_rate_sign_of_a_decay():
+    period = 1 / 32768
+    time = np.linspace(0, 100 * period, 100 * 200 + 1)
+    value = 1e-3 * np.exp(-40.0 * time) * np.cos(2 * np.pi * time / period)
+    assert measure.growth_rate(time, value, period) == pytest.approx(-40.0, rel=0.02)
+
+
+def test_cycle_fundamentals_known_magnitude_under_a_drift():
+    period = 1 / 32768
+    time = np.linspace(0, 10 * period, 10 * 100 + 1)
+    value = 0.5 + 20.0 * time + 2e-3 * np.sin(2 * np.pi * time / period)
+    _, magnitudes = measure.cycle_fundamentals(time, value, period)
+    assert magnitudes == pytest.approx(np.full(10, 2e-3), rel=0.01)
+
+
+def test_growth_rate_refuses_a_short_record():
+    period = 1 / 32768
+    time = np.linspace(0, 1.5 * period, 200)
+    with pytest.raises(measure.MeasureError):
+        measure.growth_rate(time, np.sin(2 * np.pi * time / period), period)
