@@ -109,3 +109,44 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        270 mV at typical, 330 mV at fast_hot.
      - osc's ``xs_min_mv`` in the project row ``follower_headroom`` (at least 50 mV), run at
        fast_hot, code 0 and a 20 kohm crystal.
+   * - 12
+     - The XI amplitude falls below 200 mV under mismatch at slow_cold. Code 63 needs 1.5 times
+       the mid-code gm, and twelve seeds of the first circuit's model gave 185 to 259 mV there.
+     - high
+     - The regulator mirrors its pool, offset and filter replica from its own reference diode, so
+       the pfet copy of the reference scales both sides of the balance alike. Every nfet on that
+       diode is one W 2 L 4 unit, the detector is an eighth of the reference, the mirror into
+       vbcore is W 4 L 8, and the divider gives the detector a larger share of XI.
+     - the project row ``amplitude_mismatch_cold`` (slow_cold, code 63, twelve seeds) and
+       ``amplitude_strong_crystal`` (fast_hot, code 0, 20 kohm), both in the model bench.
+   * - 13
+     - The squarer's input re-centres through leakage, about 0.45 s at slow_cold, while XI's DC
+       falls about 205 mV during start-up, so the duty sits near 18 or 82% for half a second.
+     - medium
+     - gate1 re-centres on the replica's trip level through an nfet and an lvt pfet stack in
+       parallel, each biased from its own replica, so the resistance conducts alike both ways and
+       does not rectify the swing.
+     - the project row ``squarer_recovery`` (at most 5 ms after a step of XI's DC by 0.21 V down
+       and up, at every corner, ``benches/squarer_step.sp``).
+   * - 14
+     - The squarer's first stage kicks back onto the shared vbn 8.6 times more than AC shows, and
+       the ripple reaches the core's bias through vbcore.
+     - low
+     - Every squarer device takes its bias from local nfet and pfet diodes with 1 pF of MIM each,
+       fed from vbn and vbp through half-unit stacks.
+     - the project row ``squarer_kickback`` (ripple on vbn and vbp at most 10 uV,
+       ``benches/squarer_kick.sp``) and the growth bench (``make growth``), run once outside CI.
+   * - 15
+     - The amplitude rows at mid code hide the extreme codes, where the core needs the least and
+       the most gm.
+     - medium
+     - The amplitude is judged at codes 0 and 63 as well.
+     - the project row ``amplitude_codes`` (codes 0 and 63 at every corner, model bench).
+   * - 16
+     - The trim's largest step is about 2.5 ppm at code 0 against the 3 ppm limit, and rounding
+       alone then uses about 1.3 ppm of the 2 ppm residual.
+     - medium
+     - The step is to be held where the pulling slope is steepest, and the production procedure's
+       own error kept small.
+     - ``trim_step``, ``residual_low`` and ``residual_high``, which stay in ``signoff/pending``
+       until the pulling model and the production procedure are built.
