@@ -21,6 +21,7 @@ RAMP = 2e-3
 REGULATOR_STOP = 2e-3
 REGULATOR_RUNS = 4
 REGULATOR_SETTLED = 0.01
+WINDOW = 10
 CORE_STOP = 5e-3
 
 # slow nodes of the regulator, carried from run to run and into the whole-circuit transient
@@ -162,19 +163,38 @@ def regulator(setup, code, op, curve, amplitude):
 
     vbcore is held at its start-up value, where the regulator's mirrors stay saturated, and the
     change of the holding current is the change of the regulator's output. The bias curve then
-    gives the vbcore at which the core-bias diode takes that output. A run that has not settled is
-    continued from the state it ended in.
+    gives the vbcore at which the core-bias diode takes that output. The filter settles over
+    milliseconds at slow_cold, so each run's last three windows are extrapolated to their final
+    value, and a run that has not settled is continued from the extrapolated state.
     """
     state = None
     for attempt in range(REGULATOR_RUNS):
         found = _regulator_run(setup, code, op, amplitude, state, f"regulator_{amplitude * 1e3:03.0f}_{attempt}")
-        state = {node: found[node_name(node) + "_avg"] for node in REGULATOR_NODES}
-        moving = abs(found["ihold_avg"] - found["ihold_early"])
-        if moving <= REGULATOR_SETTLED * max(abs(found["ihold_avg"]), op["iref_na"] * 1e-9):
-            state["ihold"] = found["ihold_avg"]
-            state["vbcore"] = bias_voltage(curve, op["vbcore_dc"], found["ihold_avg"])
+        ihold, remaining = settled_value([found[f"ihold_{window}"] for window in range(3)])
+        state = {node: settled_value([found[f"{node_name(node)}_{window}"] for window in range(3)])[0]
+                 for node in REGULATOR_NODES}
+        if remaining <= REGULATOR_SETTLED * op["iref_na"] * 1e-9:
+            state["ihold"] = ihold
+            state["vbcore"] = bias_voltage(curve, op["vbcore_dc"], ihold)
             return state
-    raise spice.SimulationError(f"regulator at {amplitude:g} V: its output still moving by {moving * 1e9:.2f} nA")
+    raise spice.SimulationError(f"regulator at {amplitude:g} V: its output still {remaining * 1e9:.3f} nA "
+                                "from its extrapolated value")
+
+
+def settled_value(windows):
+    """Final value of a first-order settling from three equal, consecutive window means, and how far
+    the last window still is from it.
+
+    Where the three do not fall in a geometric series the last window is taken, with the last step
+    as the distance.
+    """
+    first, second, third = windows
+    step, previous = third - second, second - first
+    if previous != 0 and 0 < step / previous < 0.95:
+        ratio = step / previous
+        final = third + step * ratio / (1 - ratio)
+        return final, abs(final - third)
+    return third, abs(step)
 
 
 def bias_voltage(curve, held, ihold):
@@ -195,13 +215,17 @@ def bias_voltage(curve, held, ihold):
 
 def _regulator_run(setup, code, op, amplitude, state, name):
     stop = REGULATOR_STOP
-    window = f"from={stop - 10 * PERIOD:.6e} to={stop:.6e}"
     if state is None:
         drive, ics = f"{amplitude}*min(time/0.3m, 1)", ""
     else:
         drive = f"{amplitude}"
         ics = ".ic " + " ".join(f"v(xdut.{node})={state[node]:.6g}" for node in REGULATOR_NODES)
-    nodes = "\n".join(f"meas tran {node_name(node)}_avg avg v(xdut.{node}) {window}" for node in REGULATOR_NODES)
+    measures = []
+    for window in range(3):
+        span = f"from={stop - (3 - window) * WINDOW * PERIOD:.6e} to={stop - (2 - window) * WINDOW * PERIOD:.6e}"
+        measures.append(f"meas tran ihold_{window} avg ibias {span}")
+        measures += [f"meas tran {node_name(node)}_{window} avg v(xdut.{node}) {span}" for node in REGULATOR_NODES]
+    measures = "\n".join(measures)
     deck = setup.preamble(f"* regulator open loop at {amplitude * 1e3:g} mV") + f"""
 {open_loop_top()}
 {whole_circuit(code, "hooxal_open")}
@@ -214,12 +238,11 @@ Vbias xdut.vbcore 0 {op['vbcore_dc']}
 .control
 run
 let ibias = -i(Vbias)
-meas tran ihold_avg avg ibias {window}
-meas tran ihold_early avg ibias from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
-{nodes}
+{measures}
 .endc
 """
-    wanted = ["ihold_avg", "ihold_early"] + [node_name(node) + "_avg" for node in REGULATOR_NODES]
+    wanted = [f"ihold_{window}" for window in range(3)]
+    wanted += [f"{node_name(node)}_{window}" for node in REGULATOR_NODES for window in range(3)]
     return spice.run(setup, name, deck, wanted)
 
 

@@ -37,3 +37,24 @@ def test_open_loop_top_refuses_another_order(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     with pytest.raises(spice.SimulationError):
         describing.open_loop_top()
+
+
+def test_settled_value_of_a_first_order_settling():
+    final, tau, width = 2.0, 3e-3, 0.3e-3
+    windows = [final - 1.5 * __import__("math").exp(-(1e-3 + k * width) / tau) for k in range(3)]
+    found, remaining = describing.settled_value(windows)
+    # window means of an exponential still form a geometric series, so the extrapolation is exact
+    assert found == pytest.approx(final, rel=1e-9)
+    assert remaining == pytest.approx(final - windows[2], rel=1e-9)
+
+
+def test_settled_value_falling_towards_its_end():
+    windows = [5.0, 4.5, 4.25]
+    found, remaining = describing.settled_value(windows)
+    assert found == pytest.approx(4.0)
+    assert remaining == pytest.approx(0.25)
+
+
+def test_settled_value_without_a_series_takes_the_last_window():
+    assert describing.settled_value([1.0, 1.0, 1.0]) == (1.0, 0.0)
+    assert describing.settled_value([1.0, 2.0, 1.5]) == (1.5, 0.5)
