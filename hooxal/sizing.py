@@ -96,9 +96,10 @@ MEASURES = (
     Measure("rneg_code0_kohm", "kohm", minimum=180.0),
     Measure("rneg_code63_kohm", "kohm", minimum=180.0),
     # M1's drain current at start-up bias. Below 150 nA the start-up time nears the 1 s stretch
-    # row (130 nA gave 1.006 s by the describing function), and above 300 nA the regulator has more
-    # bias to remove before the amplitude settles.
-    Measure("core_na", "nA", minimum=150.0, maximum=300.0),
+    # row (130 nA gave 1.006 s by the describing function). The reference follows n UT ln K / R,
+    # and fast_hot puts 70 C and low resistors together, so the current spans a factor of about
+    # 1.9 across the corners; above 400 nA M1 at W/L 5 leaves weak inversion.
+    Measure("core_na", "nA", minimum=150.0, maximum=400.0),
     # every other bias in the macro is scaled from the reference, so it is held near the spread
     # that the other blocks were designed for (23 to 43 nA across the corners)
     Measure("iref_na", "nA", minimum=20.0, maximum=45.0),

@@ -106,7 +106,7 @@ def test_penalty_is_normalised_by_the_bound():
     assert rneg.penalty(150.0) == pytest.approx(30 / 180, abs=1e-12)
     assert rneg.penalty(181.0) == 0.0
     current = MEASURES["core_na"]
-    assert current.penalty(330.0) == pytest.approx(30 / 300, abs=1e-12)
+    assert current.penalty(440.0) == pytest.approx(40 / 400, abs=1e-12)
     assert current.penalty(120.0) == pytest.approx(30 / 150, abs=1e-12)
     assert current.penalty(200.0) == 0.0
 
@@ -114,7 +114,7 @@ def test_penalty_is_normalised_by_the_bound():
 def test_bounds_as_chosen():
     assert MEASURES["rneg_code0_kohm"].minimum == 180.0
     assert MEASURES["rneg_code63_kohm"].minimum == 180.0
-    assert (MEASURES["core_na"].minimum, MEASURES["core_na"].maximum) == (150.0, 300.0)
+    assert (MEASURES["core_na"].minimum, MEASURES["core_na"].maximum) == (150.0, 400.0)
     assert (MEASURES["iref_na"].minimum, MEASURES["iref_na"].maximum) == (20.0, 45.0)
     assert MEASURES["xo_above_vss_v"].minimum == 0.25
     assert MEASURES["xo_below_vdd_v"].minimum == 0.2
@@ -126,7 +126,7 @@ def test_area_adds_a_unit_per_100_um2():
     assert sizing.area_penalty(2400.0) == 0.0
 
 
-def corner_values(rneg_low=150.0, current_high=330.0):
+def corner_values(rneg_low=150.0, current_high=440.0):
     inside = {"rneg_code0_kohm": 400.0, "rneg_code63_kohm": 250.0, "core_na": 200.0, "iref_na": 30.0,
               "xo_above_vss_v": 1.0, "xo_below_vdd_v": 0.6, "xs_above_vss_v": 0.5}
     return {
@@ -137,7 +137,7 @@ def corner_values(rneg_low=150.0, current_high=330.0):
 
 
 def test_cost_sums_the_worst_penalties():
-    assert sizing.cost(corner_values(), 2750.0) == pytest.approx(30 / 180 + 30 / 300 + 2.5, abs=1e-12)
+    assert sizing.cost(corner_values(), 2750.0) == pytest.approx(30 / 180 + 40 / 400 + 2.5, abs=1e-12)
     assert sizing.cost(corner_values(rneg_low=200.0, current_high=250.0), 2000.0) == 0.0
 
 
@@ -153,7 +153,7 @@ def test_worst_names_the_right_corner_in_both_orders(reverse):
 
     # a two-sided bound takes the value nearest its own bound, normalised
     current = MEASURES["core_na"]
-    assert sizing.worst(current, ordered({"tt": 233.0, "slow_cold": 175.0, "fast_hot": 325.0}))[:2] == ("fast_hot", 325.0)
+    assert sizing.worst(current, ordered({"tt": 233.0, "slow_cold": 175.0, "fast_hot": 380.0}))[:2] == ("fast_hot", 380.0)
     assert sizing.worst(current, ordered({"tt": 233.0, "slow_cold": 158.0, "fast_hot": 280.0}))[:2] == ("slow_cold", 158.0)
 
 
@@ -162,7 +162,7 @@ def test_report_names_the_worst_corner():
     line = next(line for line in text.splitlines() if line.startswith("rneg_code63_kohm"))
     assert line.split()[3:] == ["150", "slow_cold", "0.1667"]
     line = next(line for line in text.splitlines() if line.startswith("core_na"))
-    assert line.split()[4:] == ["330", "fast_hot", "0.1000"]
+    assert line.split()[4:] == ["440", "fast_hot", "0.1000"]
     assert next(line for line in text.splitlines() if line.startswith("total cost")).split()[-1] == "0.2667"
 
 
