@@ -117,6 +117,17 @@ then read 625 and 295 kohm at codes 0 and 63 against 596 and 272 kohm on the sch
 the same reference current. Every device in the layout now has its schematic drain on the
 right, and rneg read 595.2 and 272.2 kohm with the extracted reference.
 
+A start-up fault that missed the drawn reference
+------------------------------------------------
+
+The planted start-up fault moved M12's drain from vbp to vbn in the schematic and rebuilt the
+netlists, but the models configuration simulates the extracted layout of xo_bias, so the patch
+no longer changed what refstart simulates. The fault now makes the same slip in the layout
+script, with a metal 2 strap from M12's drain to the vbn line in place of the jog to the vbp
+trunk, and rebuilds the layout. The extracted devices then differ from the clean ones only in
+M12's drain, and refstart on the extracted layout read settle_ms = 2 ms at all three corners
+after both ramps, against at most 7.3 us without the fault.
+
 Plan figures against simulation
 -------------------------------
 
