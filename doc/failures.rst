@@ -227,6 +227,17 @@ offset at XI between -10.7 and +8.0 mV, with a sigma of 5.6 mV (the squarer benc
 schematic). The circuit before these changes gave 47.0 to 51.6% and -18.9 to +9.8 mV on the same
 seeds.
 
+A start-up fault that missed the drawn reference
+------------------------------------------------
+
+The planted start-up fault moved M12's drain from vbp to vbn in the schematic and rebuilt the
+netlists, but the models configuration simulates the extracted layout of xo_bias, so the patch
+no longer changed what refstart simulates. The fault now makes the same slip in the layout
+script, with a metal 2 strap from M12's drain to the vbn line in place of the jog to the vbp
+trunk, and rebuilds the layout. The extracted devices then differ from the clean ones only in
+M12's drain, and refstart on the extracted layout read settle_ms = 2 ms at all three corners
+after both ramps, against at most 7.3 us without the fault.
+
 Plan figures against simulation
 -------------------------------
 
