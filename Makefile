@@ -1,7 +1,7 @@
 CELLS := xo_bias xo_core xo_amp_reg xo_cap_bank xo_squarer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := xo_bias xo_core
+DRAWN := xo_bias xo_core xo_amp_reg
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)

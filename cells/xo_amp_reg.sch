@@ -154,7 +154,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=Cbc model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l63 lab=vbcore}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l64 lab=vdd}
 T {1.8 pf, second ripple pole} 1220 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1100 0 0 {name=Cw1 value=3f m=1}
-C {devices/lab_pin.sym} 1200 1070 0 0 {name=l65 lab=dg}
-C {devices/lab_pin.sym} 1200 1130 0 0 {name=l66 lab=vss}
-T {wire load estimate} 1220 1090 0 0 0.2 0.2 {}
