@@ -135,6 +135,16 @@ script:
 - At each dummy of the load row, the source via's metal 1 pad and the gate tie left a 0.04 um
   notch (met1.2). One metal 1 block now covers both.
 
+A notch in the regulator's shared bottom plate
+----------------------------------------------
+
+Cf and Cbc share one bottom plate on vdd, joined by metal 3 in the 0.84 um gap between their
+top plates. The first draw of xo_amp_reg filled the gap only over the height of the top plates,
+which left 0.2 um notches at both ends of the gap and a small hole where the plate's extension
+over the vdd rail begins. KLayout's deck read the two plates as separate bottom plates 0.44 um
+apart (capm.2b, at least 1.2 um) and flagged the hole (m3.7), and Magic's rules flagged the
+notches (met3.2, met3.3d). The fill now spans the plates' full height with their margins.
+
 Plan figures against simulation
 -------------------------------
 

@@ -1,24 +1,24 @@
 # device sizes of the schematic
-set unit_w 2.0          ;# Md1a..d, Md2a and b, Ms1a and b, Ms2a and b, Mgsa..d
+set unit_w 2.0              ;# Md1a..d, Md2a and b, Ms1a and b, Ms2a and b, Mgsa..d
 set unit_l 4.0
-set mirror_w 4.0        ;# Mpf, Mpm
+set mirror_w 4.0            ;# Mpf, Mpm
 set mirror_l 8.0
-set copy_w 2.0          ;# Mp2
-set copy_l 4.0
-set feed_w 2.0          ;# Mpb
+set local_w 2.0             ;# Mp2
+set local_l 4.0
+set feed_w 2.0              ;# Mpb
 set feed_l 20.0
-set centre_w 4.0        ;# Mbr
-set centre_l 1.0
-set bleed_w 0.42        ;# Mrb
-set bleed_l 10.0
-set replica_w 4.0       ;# Mgr
-set replica_l 1.0
-set filter_w 0.42       ;# Mfr
+set recentre_replica_w 4.0  ;# Mbr
+set recentre_replica_l 1.0
+set recentre_w 0.42         ;# Mrb
+set recentre_l 10.0
+set filter_replica_w 4.0    ;# Mgr
+set filter_replica_l 1.0
+set filter_w 0.42           ;# Mfr
 set filter_l 8.0
-set couple_side 8.5     ;# Cc
-set divide_side 10.5    ;# Cd
-set filter_side 30.0    ;# Cf
-set hold_side 30.0      ;# Cbc
+set couple_side 8.5         ;# Cc
+set divide_side 10.5        ;# Cd
+set filter_side 30.0        ;# Cf
+set hold_side 30.0          ;# Cbc
 
 # how the units of the two ratioed groups are joined, series or parallel
 set detector_wiring series
@@ -30,7 +30,7 @@ set track_pitch 0.7
 set spine_pitch 0.7
 set capm_clear 1.34
 set mim_gap 0.84
-set strip 1.66          ;# the generator's bottom-plate strip beside the top plate
+set strip 1.66              ;# the generator's bottom-plate strip beside the top plate
 
 source [file join [file dirname [info script]] common.tcl]
 cellname rename (UNNAMED) xo_amp_reg
@@ -118,11 +118,11 @@ set right_nets {vpm vbcore vpf vg2 vgb}
 
 set unit [mos_pins n $unit_w $unit_l]
 set mirror [mos_pins p $mirror_w $mirror_l]
-set copy [mos_pins p $copy_w $copy_l]
+set local [mos_pins p $local_w $local_l]
 set feed [mos_pins p $feed_w $feed_l]
-set centre [mos_pins n $centre_w $centre_l]
-set bleed [mos_pins n $bleed_w $bleed_l]
-set replica [mos_pins p $replica_w $replica_l]
+set recentre_replica [mos_pins n $recentre_replica_w $recentre_replica_l]
+set recentre [mos_pins n $recentre_w $recentre_l]
+set filter_replica [mos_pins p $filter_replica_w $filter_replica_l]
 set filter [mos_pins p $filter_w $filter_l]
 
 # capacitor frame
@@ -148,7 +148,7 @@ foreach half {au al} {
         set y [expr {$y - $track_pitch}]
     }
 }
-set y_q [expr {$y - [dict get $replica gate]}]
+set y_q [expr {$y - [dict get $filter_replica gate]}]
 set y_tap [expr {$y_q - 3.1}]
 set y0 [expr {$y_tap - 2.0}]
 set y [expr {$y0 - [dict get $unit gate] - $track_pitch}]
@@ -221,42 +221,42 @@ tap_line psc psd 0 $y_tap $width $y_tap
 # it on the substrate.
 set x_well [expr {$x_array + 1.0}]
 set x_ntap [expr {$x_well + 0.5}]
-set x_gr [expr {$x_ntap + 0.185 + 0.5 + [dict get $replica diff]}]
-set x_fr [expr {$x_gr + [dict get $replica diff] + $row_gap + [dict get $filter diff]}]
+set x_gr [expr {$x_ntap + 0.185 + 0.5 + [dict get $filter_replica diff]}]
+set x_fr [expr {$x_gr + [dict get $filter_replica diff] + $row_gap + [dict get $filter diff]}]
 set well_right [expr {$x_fr + [dict get $filter diff] + 0.18}]
-set x_br [expr {$well_right + 0.6 + [dict get $centre diff]}]
-set x_rb [expr {$x_br + [dict get $centre diff] + $row_gap + [dict get $bleed diff]}]
-device sky130_fd_pr__pfet_01v8_lvt $x_gr $y_q [list w $replica_w l $replica_l guard 0]
+set x_br [expr {$well_right + 0.6 + [dict get $recentre_replica diff]}]
+set x_rb [expr {$x_br + [dict get $recentre_replica diff] + $row_gap + [dict get $recentre diff]}]
+device sky130_fd_pr__pfet_01v8_lvt $x_gr $y_q [list w $filter_replica_w l $filter_replica_l guard 0]
 device sky130_fd_pr__pfet_01v8_lvt $x_fr $y_q [list w $filter_w l $filter_l guard 0]
-device sky130_fd_pr__nfet_01v8 $x_br $y_q [list w $centre_w l $centre_l guard 0]
-device sky130_fd_pr__nfet_01v8 $x_rb $y_q [list w $bleed_w l $bleed_l guard 0]
-rect nwell $x_well [expr {$y_q - $replica_w / 2.0 - 0.5}] $well_right [expr {$y_q + $replica_w / 2.0 + 0.5}]
+device sky130_fd_pr__nfet_01v8 $x_br $y_q [list w $recentre_replica_w l $recentre_replica_l guard 0]
+device sky130_fd_pr__nfet_01v8 $x_rb $y_q [list w $recentre_w l $recentre_l guard 0]
+rect nwell $x_well [expr {$y_q - $filter_replica_w / 2.0 - 0.5}] $well_right [expr {$y_q + $filter_replica_w / 2.0 + 0.5}]
 tap_line nsc nsd $x_ntap [expr {$y_q - 1.5}] $x_ntap [expr {$y_q + 1.5}]
 via mcon $x_ntap $y_q
-rect m1 [expr {$x_ntap - 0.13}] [expr {$y_q - 0.13}] [expr {$x_gr - [dict get $replica sd]}] [expr {$y_q + 0.13}]
+rect m1 [expr {$x_ntap - 0.13}] [expr {$y_q - 0.13}] [expr {$x_gr - [dict get $filter_replica sd]}] [expr {$y_q + 0.13}]
 
-set replica_up [expr {$replica_w / 4.0}]
-pin_at al vpf [expr {$x_gr - [dict get $replica sd]}] [expr {$y_q + $replica_up}]
-pin_at al vgf [expr {$x_gr + [dict get $replica sd]}] [expr {$y_q + $replica_up}]
-tie_gate $x_gr $y_q $replica $replica_w 1
+set replica_up [expr {$filter_replica_w / 4.0}]
+pin_at al vpf [expr {$x_gr - [dict get $filter_replica sd]}] [expr {$y_q + $replica_up}]
+pin_at al vgf [expr {$x_gr + [dict get $filter_replica sd]}] [expr {$y_q + $replica_up}]
+tie_gate $x_gr $y_q $filter_replica $filter_replica_w 1
 pin_at al vpf [expr {$x_fr - [dict get $filter sd]}] $y_q
 pin_at al vpm [expr {$x_fr + [dict get $filter sd]}] $y_q
 pin_at al vgf $x_fr [expr {$y_q + [dict get $filter gate]}]
-pin_at al vg2 [expr {$x_br - [dict get $centre sd]}] [expr {$y_q + $centre_w / 4.0}]
-pin_at al vgb [expr {$x_br + [dict get $centre sd]}] [expr {$y_q + $centre_w / 4.0}]
-tie_gate $x_br $y_q $centre $centre_w 1
-pin_at al vg2 [expr {$x_rb - [dict get $bleed sd]}] $y_q
-pin_at al dg [expr {$x_rb + [dict get $bleed sd]}] $y_q
-pin_at al vgb $x_rb [expr {$y_q + [dict get $bleed gate]}]
+pin_at al vg2 [expr {$x_br - [dict get $recentre_replica sd]}] [expr {$y_q + $recentre_replica_w / 4.0}]
+pin_at al vgb [expr {$x_br + [dict get $recentre_replica sd]}] [expr {$y_q + $recentre_replica_w / 4.0}]
+tie_gate $x_br $y_q $recentre_replica $recentre_replica_w 1
+pin_at al vg2 [expr {$x_rb - [dict get $recentre sd]}] $y_q
+pin_at al dg [expr {$x_rb + [dict get $recentre sd]}] $y_q
+pin_at al vgb $x_rb [expr {$y_q + [dict get $recentre gate]}]
 
 # pmos row
 # Mpf and Mpm sit side by side between two dummies of their size, so the
 # detector's copy into vbcore has matched neighbours. Mp2 and Mpb follow, their
 # gates joined on vbp. Sources rise to the vdd rail.
-set p_roles {dummy diode copy dummy reference feed}
-set p_pins [dict create dummy $mirror diode $mirror copy $mirror reference $copy feed $feed]
+set p_roles {dummy diode copy dummy local feed}
+set p_pins [dict create dummy $mirror diode $mirror copy $mirror local $local feed $feed]
 set p_sizes [dict create dummy [list $mirror_w $mirror_l] diode [list $mirror_w $mirror_l] \
-    copy [list $mirror_w $mirror_l] reference [list $copy_w $copy_l] feed [list $feed_w $feed_l]]
+    copy [list $mirror_w $mirror_l] local [list $local_w $local_l] feed [list $feed_w $feed_l]]
 set x [expr {0.88}]
 set p_x {}
 foreach role $p_roles {
@@ -293,13 +293,13 @@ foreach role $p_roles x $p_x {
             pin_at au vbcore [expr {$x + $psd}] [expr {$y_p - $up}]
             pin_at au vpm $x [expr {$y_p - [dict get $pins_of gate]}]
         }
-        reference {
+        local {
             pin_at au vg2 [expr {$x + $psd}] [expr {$y_p - $up}]
             set x_vbp $x
         }
         feed {
             pin_at au vgb [expr {$x + $psd}] [expr {$y_p - $up}]
-            wire m1 0.23 $x_vbp [expr {$y_p + [dict get $copy gate]}] $x [expr {$y_p + [dict get $feed gate]}]
+            wire m1 0.23 $x_vbp [expr {$y_p + [dict get $local gate]}] $x [expr {$y_p + [dict get $feed gate]}]
         }
     }
 }
@@ -331,8 +331,8 @@ for {set x 2.0} {$x < $width - 1.5} {set x [expr {$x + 4.0}]} {
 }
 
 # lower capacitors
-# Cc and Cd sit side by side, Cd's top plate reaching over to the strip on Cc's
-# bottom plate, so that the divider's two halves share their surroundings.
+# Cc and Cd sit side by side, since their ratio sets the amplitude. Cd's top
+# plate reaches over to the strip on Cc's bottom plate.
 set couple_x [expr {2.0 + $couple_side / 2.0 + 0.73}]
 set divide_x [expr {$couple_x + $couple_side / 2.0 + 0.93 + $capm_clear + $divide_side / 2.0 + 0.73}]
 device sky130_fd_pr__cap_mim_m3_1 $couple_x $divide_y [list w $couple_side l $couple_side]
@@ -438,7 +438,7 @@ dict for {key ends} $track_ends {
 pin vdd m2 [expr {$width / 2.0}] $y_rail
 pin vss m1 [expr {$width / 2.0}] 0
 pin xi m4 0.5 $divide_y
-pin vbp m1 [expr {$x_vbp + 3.0}] [expr {$y_p + [dict get $copy gate]}]
+pin vbp m1 [expr {$x_vbp + 3.0}] [expr {$y_p + [dict get $local gate]}]
 pin vbcore m2 [dict get $spine_x vbcore] [expr {$y_vbcore_leg + 1.0}]
 
 finish xo_amp_reg

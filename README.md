@@ -49,6 +49,7 @@ every part that is not built.
 | XO and follower minima at code 0, 20 kohm | | | 451 mV, 308 mV | ≥ 100 mV, ≥ 50 mV | osc transient, schematic |
 | M1 start-up current and gm, mid code | 233 nA, 5.45 uS | 201 nA, 5.10 uS | 277 nA, 5.75 uS | about 200 nA | a .op of the top by hand, outside CI; ss and ff transistors with typical passives, schematic |
 | M1 start-up gm, xo_core alone (25 nA from vbcore) | 4.46 uS | 4.80 uS | 3.97 uS | 3 to 7 uS (a project row) | core bench, extracted layout |
+| Core-bias current at zero amplitude, xo_amp_reg alone (25 nA into vbp's diode) | 30.8 nA | 29.6 nA | 31.9 nA | 20 to 45 nA (a project row) | regulator bench, extracted layout |
 | Negative resistance at start-up, code 0 / 63 | 596 / 272 kohm | 498 / 196 kohm | 721 / 480 kohm | ≥ 90 kohm | rneg AC, schematic |
 | Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, schematic |
 | Reference settling after a 10 us / 10 ms ramp | 5.4 us / 0 | 8.4 us / 0 | 3.2 us / 0 | ≤ 1 ms | refstart, schematic |
@@ -95,6 +96,22 @@ biased from a replica re-centres that gate in about 0.2 ms. The detector's mean 
 I0(A / n UT), and its mirrored copy, filtered through a replica-biased pfet resistance and
 1.8 pF (about 1 ms), is subtracted from the core's bias diode. The amplitude therefore settles
 where the detector's rectified current reaches a fixed multiple of its reference, which follows UT.
+
+**Regulator layout (xo_amp_reg).** `layout/xo_amp_reg.tcl` draws the regulator in 64.3 x 44.1 um
+inside a ring of substrate taps on vss. The fourteen W 2 L 4 nfet units on the local reference
+form one array of two rows of seven between dummy columns. The reference's two units take the
+middle column with the detector's four on either side, and the pool, the offset and the replica
+sink sit on mirrored diagonals, so every group has its centroid at the array's centre. Two
+variables of the script say whether the detector's and the reference's units are joined in series
+or in parallel. Mpf and Mpm sit side by side between two dummies of their size in the pmos row at
+the top, next to Mp2 and Mpb, and Mgr and Mfr share an lvt well on vpf. Every pin drops on
+metal 2 to one metal 1 track per net in the channel beside its row, and nets that reach more
+than one channel join on metal 2 spines beside the array. Cf and Cbc cover the transistors with
+one bottom plate on vdd, and Cc and Cd sit side by side below them. Extraction puts about 60 fF
+on dg, where the schematic had a 3 fF estimate, half of it to the substrate from dg's tracks and
+Cc's bottom plate. The divider's ratio falls, and the model's XI amplitude at tt and mid code
+rises from 305 mV on the schematic to 324 mV with only the regulator extracted (318 to 339 mV at
+code 0, 288 to 304 mV at code 63).
 
 **Trim bank (xo_cap_bank).** 43 fixed MIM units and six binary branches of 2^k units of 92 fF
 each, bottom plates on the pin. Each branch's bottom node is switched to vss by an nfet whose
