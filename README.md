@@ -100,8 +100,9 @@ where the detector's rectified current reaches a fixed multiple of its reference
 **Regulator layout (xo_amp_reg).** `layout/xo_amp_reg.tcl` draws the regulator in 64.3 x 44.1 um
 inside a ring of substrate taps on vss. The fourteen W 2 L 4 nfet units on the local reference
 form one array of two rows of seven between dummy columns. The reference's two units take the
-middle column with the detector's four on either side, and the pool, the offset and the replica
-sink sit on mirrored diagonals, so every group has its centroid at the array's centre. Two
+middle column with the detector's four on either side, the pool and the offset sit on opposite
+diagonals, and the replica sink takes both ends, so every group has its centroid at the array's
+centre. Two
 variables of the script say whether the detector's and the reference's units are joined in series
 or in parallel. Mpf and Mpm sit side by side between two dummies of their size in the pmos row at
 the top, next to Mp2 and Mpb, and Mgr and Mfr share an lvt well on vpf. Every pin drops on
@@ -111,7 +112,9 @@ one bottom plate on vdd, and Cc and Cd sit side by side below them. Extraction p
 on dg, where the schematic had a 3 fF estimate, half of it to the substrate from dg's tracks and
 Cc's bottom plate. The divider's ratio falls, and the model's XI amplitude at tt and mid code
 rises from 305 mV on the schematic to 324 mV with only the regulator extracted (318 to 339 mV at
-code 0, 288 to 304 mV at code 63).
+code 0, 288 to 304 mV at code 63). The regulator bench reads 29.6 to 31.9 nA over the three
+corners, and with the pool doubled or halved in the schematic netlist it read 59 to 64 nA and
+15 to 16 nA (by hand, outside CI), both outside the row's bounds.
 
 **Trim bank (xo_cap_bank).** 43 fixed MIM units and six binary branches of 2^k units of 92 fF
 each, bottom plates on the pin. Each branch's bottom node is switched to vss by an nfet whose
