@@ -45,16 +45,16 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l17 lab=dg}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=vgb}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l19 lab=vg2}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l20 lab=vss}
-T {1/95 of the replica, about 0.5 gohm, re-centres dg in 0.2 ms} 640 190 0 0 0.2 0.2 {}
+T {narrow and long against the replica, re-centres dg on vg2} 640 190 0 0 0.2 0.2 {}
 T {coupling} 0 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cc model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cc model=cap_mim_m3_1 W=8.7 L=8.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l21 lab=xi}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l22 lab=dg}
-T {100 ff} 20 490 0 0 0.2 0.2 {}
+T {155 ff, its share of the divider sets the amplitude} 20 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=Cd model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 470 0 0 {name=l23 lab=dg}
 C {devices/lab_pin.sym} 300 530 0 0 {name=l24 lab=vss}
-T {divider, the detector sees about 0.28 of xi} 320 490 0 0 0.2 0.2 {}
+T {divider, the detector sees about a third of xi} 320 490 0 0 0.2 0.2 {}
 T {rectifier and filter} 0 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Md1a W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l25 lab=vpf}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 620 1370 0 1 {name=l75 lab=vpf}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l76 lab=vgf}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l77 lab=vpm}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l78 lab=vpf}
-T {1/76 of the replica, about 0.7 gohm, keeps the detector ripple off vbcore} 640 1390 0 0 0.2 0.2 {}
+T {narrow and long against the replica, keeps the detector ripple off vbcore} 640 1390 0 0 0.2 0.2 {}
 T {core bias} 900 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Ms1a W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l55 lab=vbcore}

@@ -15,7 +15,7 @@ set filter_replica_w 4.0    ;# Mgr
 set filter_replica_l 1.0
 set filter_w 0.42           ;# Mfr
 set filter_l 8.0
-set couple_side 8.5         ;# Cc
+set couple_side 8.7         ;# Cc
 set divide_side 10.5        ;# Cd
 set filter_side 30.0        ;# Cf
 set hold_side 30.0          ;# Cbc
