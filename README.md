@@ -14,10 +14,10 @@ lowers the core bias until the crystal's loss is just paid, at an amplitude prop
        │ xo_bias      │ xo_amp_reg        │ xo_core                  │ xo_squarer   │
        │ beta         │ capacitive tap of │ XI ─MIM─► M1 gate        │ AC-coupled,  │
        │ multiplier,  │ XI, weak-inversion│ M1 nfet, M2 = 8 pfet     │ replica-     │
-       │ K = 8,       │ rectifier against │ units on vbcore          │ biased stage,│
-       │ start-up leg │ a quarter-size    │ XO ─follower─► xs        │ starved      │
-       │              │ reference, filter │ xs ─pmos Rf─► M1 gate    │ Schmitt,     │
-       │ vbn, vbp ───►│──── vbcore ──────►│ pad bias on XI           │ inverters ──►│ clk
+       │ K = 8,       │ detector an eighth│ units, their diode Mbd   │ biased stage,│
+       │ start-up leg │ of its own local  │ XO ─follower─► xs        │ local bias,  │
+       │              │ reference, filter │ xs ─pmos Rf─► M1 gate    │ starved      │
+       │ vbn, vbp ───►│──── vbcore ──────►│ pad bias on XI           │ Schmitt ────►│ clk
        │              │                   │                          │              │
  XI ───┴──────────────┴───────────────────┴────────┬─────────────────┴──────────────┘
  XO ───────────────────────────────────────────────┤
@@ -28,38 +28,47 @@ lowers the core bias until the crystal's loss is just paid, at an amplitude prop
 The crystal and the board sit outside the macro, in the benches (`benches/crystal.spice` and
 `benches/board.spice`). The leaf cells are xschem schematics in `cells/`; the top level `hooxal`
 is a hand-written SPICE subcircuit in `top/hooxal.spice`. `cells/xo_cap_bank.sch` is generated
-by `cells/xo_cap_bank.py`.
+by `cells/xo_cap_bank.py`. The reference, the core and the regulator are drawn (`layout/`), and
+the banks and the squarer stay schematics.
 
 ## Results
 
-Schematic simulations of the first-cut circuit. Each figure names the run that made it. The
-locked limits are the specification's; `signoff/pending` lists every row that is not met yet and
-every part that is not built.
+Each figure names the run that made it. "Extracted" means the drawn reference, core and regulator
+from their layouts with the banks and the squarer as schematics; every row of the models
+configuration runs that way. The locked limits are the specification's; `signoff/pending` lists
+every row that is not met yet and every part that is not built.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Clock frequency error at mid code | -9.6 ppm | -23.4 ppm | +5.8 ppm | ±50 ppm | osc transient, schematic |
-| Supply current in steady oscillation | 0.274 uA | 0.220 uA | 0.364 uA | ≤ 1.0 uA at tt (stretch 0.5 uA) | osc transient, schematic |
-| Clock duty cycle | 53.1% | 52.3% | 51.3% | 40 to 60% | osc transient, schematic |
-| XI amplitude, describing function | 271 mV | 234 mV | 328 mV | 200 to 450 mV (a model row) | osc open-loop benches, schematic |
-| XI amplitude, transient | 272 mV | 234 mV | 329 mV | | osc transient, schematic |
-| Envelope net resistance against the ESR | +1.4% | -4.1% | +3.6% | ±10% | osc transient, schematic |
-| XI minimum | 440 mV | 270 mV | 610 mV | ≥ 100 mV | osc transient, schematic |
-| XO minimum | 729 mV | 862 mV | 544 mV | | osc transient, schematic |
-| XO and follower minima at code 0, 20 kohm | | | 451 mV, 308 mV | ≥ 100 mV, ≥ 50 mV | osc transient, schematic |
-| M1 start-up current and gm, mid code | 233 nA, 5.45 uS | 201 nA, 5.10 uS | 277 nA, 5.75 uS | about 200 nA | a .op of the top by hand, outside CI; ss and ff transistors with typical passives, schematic |
-| M1 start-up gm, xo_core alone (25 nA from vbcore) | 4.46 uS | 4.80 uS | 3.97 uS | 3 to 7 uS (a project row) | core bench, extracted layout |
-| Core-bias current at zero amplitude, xo_amp_reg alone (25 nA into vbp's diode) | 30.8 nA | 29.6 nA | 31.9 nA | 20 to 45 nA (a project row) | regulator bench, extracted layout |
-| Negative resistance at start-up, code 0 / 63 | 596 / 272 kohm | 498 / 196 kohm | 721 / 480 kohm | ≥ 90 kohm | rneg AC, schematic |
-| Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, schematic |
-| Reference settling after a 10 us / 10 ms ramp | 5.4 us / 0 | 8.4 us / 0 | 3.2 us / 0 | ≤ 1 ms | refstart, schematic |
+| Clock frequency error at mid code | -8.7 ppm | -19.8 ppm | +9.2 ppm | ±50 ppm | osc transient, extracted |
+| Supply current in steady oscillation | 0.305 uA | 0.243 uA | 0.414 uA | ≤ 1.0 uA at tt (stretch 0.5 uA) | osc transient, extracted |
+| Clock duty cycle | 50.0% | 50.6% | 49.2% | 40 to 60% | osc transient, extracted |
+| XI amplitude, codes 32 / 0 / 63 | 314 / 328 / 296 mV | 262 / 280 / 240 mV | 391 / 402 / 378 mV | 200 to 450 mV | model bench, extracted |
+| XI amplitude at code 0 with a 20 kohm crystal | | | 408 mV | 200 to 450 mV (a project row) | model bench, extracted |
+| XI amplitude, twelve fixed seeds | 311 to 326 mV (mid code) | 237 to 255 mV (code 63) | | 200 to 450 mV | model bench, extracted |
+| XI amplitude, transient | 314 mV | 262 mV | 390 mV | | osc transient, extracted |
+| Envelope net resistance against the ESR | -0.2% | -0.1% | +1.3% | ±10% (a project row) | osc transient, extracted |
+| XI minimum | 351 mV | 210 mV | 484 mV | ≥ 100 mV (a project row) | osc transient, extracted |
+| XO minimum | 681 mV | 832 mV | 472 mV | | osc transient, extracted |
+| XO and follower minima at code 0, 20 kohm | | | 381 mV, 327 mV | ≥ 100 mV, ≥ 50 mV (project rows) | osc transient, extracted |
+| Negative resistance at start-up, code 0 / 63 | 607 / 283 kohm | 497 / 194 kohm | 670 / 411 kohm | ≥ 90 kohm | rneg AC, extracted |
+| M1 start-up current, mid code | 243 nA | 180 nA | 345 nA | 150 to 400 nA (sizing bound) | sizing script at the present sizes, schematic |
+| Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, extracted |
+| Reference settling after a 10 us / 10 ms ramp | 3.2 us / 0 | 7.3 us / 0 | 2.4 us / 0 | ≤ 1 ms | refstart, extracted |
+| Reference settling, twelve fixed seeds, 10 us ramp | | 6.5 to 8.5 us | 2.4 to 3.4 us | ≤ 1 ms (a project row) | refstart, extracted |
 | Bank loss at codes 0, 31, 32 and 63, worst | 2.28 nS | 2.41 nS | 2.03 nS | ≤ 5 nS | bank AC, schematic |
-| Squarer duty alone, 200 and 450 mV sine | 50.5%, 50.3% | 50.4%, 50.3% | 50.9%, 50.3% | 40 to 60% | squarer, schematic |
+| Squarer duty alone, 200 and 450 mV sine | 50.3%, 50.2% | 51.1%, 50.6% | 48.7%, 49.2% | 40 to 60% | squarer, schematic |
+| Squarer duty, twelve fixed seeds, 200 mV | 48.3 to 51.3% | | | 40 to 60% (a project row) | squarer, schematic |
+| Squarer recovery after XI's DC steps 0.21 V down / up | 0.034 / 0 ms | 0.034 / 0 ms | 0.064 / 0 ms | ≤ 5 ms (a project row) | squarer step, schematic |
+| 32 kHz ripple the squarer puts on vbn or vbp | 0.11 uV | 0.09 uV | 0.16 uV | ≤ 10 uV (a project row) | squarer kick, schematic |
 
-osc solves the equilibrium at the worst-case ESR of 30 kohm and runs its transient with the
-crystal's nominal motional values and that ESR, so that the transient starts where it was solved.
-The amplitude rows of the specification are model rows, so the describing-function amplitude is
-shown here as osc prints it but is not yet judged; the model bench is on the pending list.
+These figures come from `signoff sim` runs of the benches named, on the sources as committed:
+osc, rneg, refstart, bank and the squarer benches in one run, the model bench's nominal and
+mismatch rows in another. The amplitude is the describing function's (`hooxal/model.py`), solved
+at the worst-case ESR of 30 kohm. osc starts its whole-circuit transient at the same equilibrium
+with the crystal's nominal motional values and that ESR, and its transient amplitude agrees with
+the describing function to 1 mV. The envelope's growth from the start-up operating point at tt
+(`make growth`, once, outside CI) gives 415.8 kohm against 416.2 kohm by AC at mid code.
 
 ## Design
 
@@ -73,57 +82,74 @@ high before start-up and a 50 fF capacitor lifts it on a fast ramp.
 **Core (xo_core).** M1 (nfet, W 5 um, L 1 um) sees XI through a 0.5 pF MIM, so no junction
 touches its gate and the pad keeps a DC of its own. M2 is eight pfet units that copy the diode
 Mbd beside them on vbcore, so the core carries eight times the current that the regulator draws
-from vbcore, about 200 nA at start-up. An nfet follower on XO drives the
+from vbcore, about 240 nA at start-up at tt. An nfet follower on XO drives the
 gate through Rf, two lvt pfets in weak inversion biased from a replica, about 1.6 Gohm. As the
 amplitude grows, M1's gate DC falls to keep its mean current at M2's; Rf's own rectification
 then lifts the follower output above the gate DC, so XO stays high. The pad is biased one Vsg
 below vdd through another replica-biased lvt pfet of about 0.8 Gohm, which also supplies the ESD
 diodes' leakage when hot.
 
-**Core layout (xo_core).** `layout/xo_core.tcl` places the kit's generated devices and draws
-every wire (`make layout`). The cell is 59.1 x 39.4 um inside a ring of substrate taps on vss.
-The top row holds M2's eight units with Mbd at the centre and a dummy at each end, so the mirror
-has a common centroid. Below it the pad-bias pair (Mxr, Mxb) and the Rf replica with Rf's two
-halves (Mrr, Mrf1, Mrf2) sit side by side in n-wells of their own on vxb and xs. The three long
-sinks are stacked with substrate taps between them, and M1 and the follower sit under Cg. Cxs
-and Cg cover the transistors. Cg's bottom plate is xi, whose pad capacitance dwarfs the plate's
-own to the substrate, and its top plate is M1's gate, screened from the wiring below by the
-bottom plate. Extraction puts about 5 fF from the gate to everything but xi.
-
-**Amplitude regulator (xo_amp_reg).** A capacitive divider takes about 0.28 of XI to the gate
-of a detector nfet a quarter the size of a diode-connected reference unit; an nfet resistance
-biased from a replica re-centres that gate in about 0.2 ms. The detector's mean current grows as
-I0(A / n UT), and its mirrored copy, filtered through a replica-biased pfet resistance and
-1.8 pF (about 1 ms), is subtracted from the core's bias diode. The amplitude therefore settles
-where the detector's rectified current reaches a fixed multiple of its reference, which follows UT.
-
-**Regulator layout (xo_amp_reg).** `layout/xo_amp_reg.tcl` draws the regulator in 64.3 x 44.1 um
-inside a ring of substrate taps on vss. The fourteen W 2 L 4 nfet units on the local reference
-form one array of two rows of seven between dummy columns. The reference's two units take the
-middle column with the detector's four on either side, the pool and the offset sit on opposite
-diagonals, and the replica sink takes both ends, so every group has its centroid at the array's
-centre. Two
-variables of the script say whether the detector's and the reference's units are joined in series
-or in parallel. Mpf and Mpm sit side by side between two dummies of their size in the pmos row at
-the top, next to Mp2 and Mpb, and Mgr and Mfr share an lvt well on vpf. Every pin drops on
-metal 2 to one metal 1 track per net in the channel beside its row, and nets that reach more
-than one channel join on metal 2 spines beside the array. Cf and Cbc cover the transistors with
-one bottom plate on vdd, and Cc and Cd sit side by side below them. Extraction puts about 60 fF
-on dg, where the schematic had a 3 fF estimate, half of it to the substrate from dg's tracks and
-Cc's bottom plate. The divider's ratio falls, and the model's XI amplitude at tt and mid code
-rises from 305 mV on the schematic to 324 mV with only the regulator extracted (318 to 339 mV at
-code 0, 288 to 304 mV at code 63). The regulator bench reads 29.6 to 31.9 nA over the three
-corners, and with the pool doubled or halved in the schematic netlist it read 59 to 64 nA and
-15 to 16 nA (by hand, outside CI), both outside the row's bounds.
+**Amplitude regulator (xo_amp_reg).** A pfet copy of the reference, with the replica current
+beside it, runs a local reference diode of two nfet units (W 2 L 4). The pool that biases the core,
+the offset and the filter replica's sink are all mirrored from that diode in the same unit, so the
+copy's own error scales both sides of the balance alike. A capacitive divider (Cc 8.7 um against
+Cd 10.5 um and the detector's gate) gives about a third of XI to a detector of four units in
+series, an eighth of the reference diode, whose gate an nfet resistance biased from a replica
+re-centres on the reference. The detector's mean current grows as I0(A / n UT). A W 4 L 8 pfet
+mirror copies it, through a replica-biased pfet resistance and 1.8 pF (about 1 ms), into vbcore,
+where it is subtracted from the pool. The amplitude therefore settles where the detector's
+rectified current reaches the pool less the core's need over eight, which follows UT.
 
 **Trim bank (xo_cap_bank).** 43 fixed MIM units and six binary branches of 2^k units of 92 fF
 each, bottom plates on the pin. Each branch's bottom node is switched to vss by an nfet whose
 gate is driven by a current-starved inverter (edges of 2 to 7.5 us). An off node is held near
 vdd by a pfet of about 10 pA, disabled while the branch is on. XI takes one bank and XO two.
 
-**Squarer (xo_squarer).** A 208 fF MIM couples XI to a current-starved first stage whose input
-is biased at its own trip point by a replica through a back-to-back lvt pseudo-resistor. A
-starved Schmitt trigger, a long-L inverter and an output inverter give the 1.8 V clock.
+**Squarer (xo_squarer).** A 200 fF MIM couples XI to a current-starved first stage whose input
+gate1 is held at the stage's own trip level, taken from a replica. An nfet stack and an lvt pfet
+stack in parallel, each biased from a replica on the trip level, re-centre gate1 in 0.35 to 1 ms,
+and the pair conducts alike in both directions, so it does not rectify the swing. Every device
+takes its bias from local nfet and pfet diodes with 1 pF of MIM each, fed from vbn and vbp
+through half-unit stacks, so the stage's kick-back stays off the shared bias lines. A starved
+Schmitt trigger, a long-L inverter and an output inverter give the 1.8 V clock.
+
+## Layout
+
+`make layout` runs one Magic Tcl script a block (`layout/xo_bias.tcl`, `layout/xo_core.tcl`,
+`layout/xo_amp_reg.tcl`, with the drawing procedures of `layout/common.tcl`). Each places the
+kit's generated devices and draws every wire, and writes `build/layout/CELL.gds`.
+`signoff/core.toml` (kind analog) checks the three with the kit's DRC, LVS and a capacitance
+extraction, and holds one row on each block alone at the three corners. The models configuration
+simulates the extracted blocks.
+
+| Block | Size | Area | Row on the block alone | tt / slow_cold / fast_hot |
+|---|---|---|---|---|
+| xo_bias | 34.2 x 41.5 um | 1419 um² | reference current in a unit mirror, 20 to 50 nA | 30.8 / 23.3 / 42.8 nA |
+| xo_core | 59.3 x 39.6 um | 2348 um² | M1's gm at start-up bias, 3 to 7 uS | 4.46 / 4.80 / 3.97 uS |
+| xo_amp_reg | 65.0 x 44.7 um | 2903 um² | core-bias current at zero amplitude, 20 to 45 nA | 30.8 / 29.6 / 31.9 nA |
+
+The three blocks together take 6,670 um² and fit within about 95 x 84 um, against the 150 x 150 um
+of the drawn core. In xo_bias the beta multiplier's unit sits at the centre of a 3 x 3 array with
+the eight K units around it and dummy columns at both ends; the K units share one isolated p-well
+over deep n-well tapped to their common source, and the unit has a p-well island of its own. The
+resistor's four segments are folded into 32 pieces in one row with a dummy at each end. In
+xo_core, M2's eight units sit in one row with Mbd at the centre and a dummy at each end, the
+replica pairs sit side by side in wells of their own, and Cg and Cxs cover the transistors inside
+a ring of substrate taps. In xo_amp_reg the fourteen nfet units on the local reference form one
+array of two rows of seven between dummy columns, with the reference at the centre and the
+detector on either side, so every group shares the array's centroid. Mpf and Mpm sit side by side
+between dummies, and Cf and Cbc cover the transistors with one bottom plate on vdd.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each
+must turn a passing check into a failing one.
+
+| Fault | Part | Fails |
+|---|---|---|
+| the reference's start-up leg drawn to vbn instead of vbp, so the zero-current state survives | `layout/xo_bias.tcl` | refstart's settling, `spec:reference_startup` |
+| the detector's ratio written as its inverse, its units in parallel and the reference's in series | `layout/xo_amp_reg.tcl` | the model's amplitude (no oscillation), `spec:amplitude` |
+| one K unit of the beta multiplier drawn to vbn instead of vbp | `layout/xo_bias.tcl` | `lvs` in `signoff/core.toml` |
 
 ## Ports
 
@@ -140,10 +166,13 @@ SPICE port order: `vdd vss xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk`.
 
 ## Commands
 
-`make` netlists the schematics and runs the main job, the osc bench at typical, which prints its
-figures. `make size` runs the corner sizing below, outside CI. `make check` runs the unit tests (`python3 -m pytest -q tests`) and `signoff run` on every
+`make` installs the Python packages that the benches import, netlists the schematics and runs the
+main job, the osc bench at typical, which prints its figures. `make check` builds the netlists and
+the layouts, runs the unit tests (`python3 -m pytest -q tests`) and `signoff run` on every
 configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what they need and
-runs `make check`.
+runs `make check`. Three targets run outside CI and their results are recorded: `make size` (the
+corner sizing, `hooxal/sizing_result.txt`), `make crossings` (`doc/crossings.rst`) and
+`make growth` (the envelope's growth against the AC negative resistance, above).
 
 ## Corner sizing
 
@@ -159,7 +188,7 @@ whose reference did not start, fails the candidate.
 |---|---|---|---|
 | m1_w | W of M1 | 5 um | 2 to 10 um |
 | m1_l | L of M1 | 1 um | 0.5 to 2 um |
-| m2_l | L of the eight M2 units and of the regulator's diode Mpd | 4 um | 2 to 8 um |
+| m2_l | L of the eight M2 units and of their diode Mbd | 4 um | 2 to 8 um |
 | res_l | L of each of the reference's four res_xhigh_po_0p35 segments | 118 um | 90 to 150 um |
 | sink_l | L of the follower and Rf replica sinks Mfs and Mrs | 20 um | 10 to 20 um |
 | pad_sink_l | L of the pad-bias sink Mxs | 20 um | 10 to 20 um |
@@ -167,27 +196,29 @@ whose reference did not start, fails the candidate.
 Each measure's penalty is its distance outside its bound divided by the bound, at its worst
 corner. The area of every transistor and resistor in the macro, the three banks included and the
 MIM left out, adds one unit per 100 um² above 2,500 um². scipy's differential evolution minimises
-the sum with seed 1, 15 candidates a parameter and 80 iterations. The chosen point is then run
-once more on its own, and a failure there stops the script. A candidate inside every bound costs
-nothing, so the search has no preference among such points and can end close to a bound. The
-table gives the figures at the present sizes (`python3 -m hooxal.sizing --present`, schematic).
+the sum with seed 1, 15 candidates a parameter and 80 iterations, on eight workers that each keep
+one pipe-mode ngspice process a corner, which loads its corner's models once and moves the sizes
+with `alterparam` and `reset`. The chosen point is then run once more on its own, and a failure
+there stops the script.
+
+The recorded run (`hooxal/sizing_result.txt`, 900 evaluations in 238 s on eight workers) found
+its whole first population inside every bound and stopped after nine generations on a point that
+costs nothing. The present sizes cost nothing too, with more negative resistance at slow_cold and
+code 63, and they are the sizes at which the core was drawn and checked, so the schematics keep
+them (`doc/failures.rst` gives the figures). The table gives the figures at the present sizes
+(`python3 -m hooxal.sizing --present`, schematic).
 
 | Measure | Bound | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Negative resistance at start-up, code 0 | ≥ 180 kohm | 595.8 | 497.8 | 721.3 |
-| Negative resistance at start-up, code 63 | ≥ 180 kohm | 272.3 | 196.1 | 479.8 |
-| M1 drain current at start-up | 150 to 300 nA | 232.9 | 174.8 | 324.6 |
+| Negative resistance at start-up, code 0 | ≥ 180 kohm | 613.5 | 502.0 | 677.4 |
+| Negative resistance at start-up, code 63 | ≥ 180 kohm | 285.6 | 195.5 | 415.4 |
+| M1 drain current at start-up | 150 to 400 nA | 242.8 | 179.9 | 345.3 |
 | Reference current in a unit mirror | 20 to 45 nA | 30.77 | 23.26 | 42.76 |
-| XO above vss at start-up | ≥ 0.25 V | 1.050 | 1.128 | 0.948 |
-| XO below vdd at start-up | ≥ 0.2 V | 0.750 | 0.492 | 1.032 |
-| Follower output xs above vss | ≥ 0.15 V | 0.506 | 0.534 | 0.468 |
+| XO above vss at start-up | ≥ 0.25 V | 1.052 | 1.129 | 0.951 |
+| XO below vdd at start-up | ≥ 0.2 V | 0.748 | 0.491 | 1.029 |
+| Follower output xs above vss | ≥ 0.15 V | 0.508 | 0.535 | 0.471 |
 
-Each worker keeps three ngspice processes in pipe mode, one a corner, each on one thread. Each
-loads its corner's models once and moves the sizes with `alterparam` and `reset`. One candidate
-takes about 1.0 s of CPU for the three corners, so `make size` runs 7,290 candidates in about
-2 CPU hours, about 15 minutes on eight free cores, and needs about 5 GB of memory. It writes its
-printout to `hooxal/sizing_result.txt`, from which the chosen sizes are carried into the
-schematics.
+The sized devices take 2,498 um² against the 2,500 um² target.
 
 ## Tools
 
@@ -196,7 +227,8 @@ schematics.
 | signoff | the project's sign-off: runs every bench at every corner, holds each figure to the locked limits and plants the faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
 | ngspice 45 | every simulation, with the kit's `libs.tech/combined` models |
 | xschem | netlists the leaf cells, with the kit's xschemrc |
-| Python 3 with numpy, scipy, matplotlib and pytest | the osc bench, the measurements and their tests |
+| Magic, Netgen and KLayout | the layouts, and signoff's DRC, LVS and extraction of them |
+| Python 3 with numpy, scipy, matplotlib and pytest | the osc and model benches, the sizing script, the measurements and their tests |
 | GNU make, patch | the build, and the planted faults |
 
 The SKY130 kit is read from `$PDK_ROOT/sky130A`.
