@@ -99,3 +99,25 @@ proc tap_line {contact diff x0 y0 x1 y1} {
     }
     rect $diff [expr {$x0 - 0.185}] [expr {$y0 - 0.185}] [expr {$x1 + 0.185}] [expr {$y1 + 0.185}]
 }
+
+# a ring of substrate taps on vss around the cell, strapped with metal 1
+proc tap_ring {width height} {
+    tap_line psc psd 0 0 $width 0
+    tap_line psc psd 0 $height $width $height
+    tap_line psc psd 0 0 0 $height
+    tap_line psc psd $width 0 $width $height
+    foreach {x0 y0 x1 y1} [list 0 0 $width 0 0 $height $width $height] {
+        wire m1 0.3 [expr {$x0 - 0.15}] $y0 [expr {$x1 + 0.15}] $y1
+    }
+    foreach x [list 0 $width] {
+        wire m1 0.3 $x 0 $x $height
+    }
+    for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 2.0}]} {
+        via mcon $x 0
+        via mcon $x $height
+    }
+    for {set y 1.0} {$y < $height - 0.5} {set y [expr {$y + 2.0}]} {
+        via mcon 0 $y
+        via mcon $width $y
+    }
+}

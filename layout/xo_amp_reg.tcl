@@ -175,24 +175,7 @@ proc pin_at {half net x y} {
 # guard ring
 # One ring of substrate taps on vss, strapped with metal 1, runs under the
 # capacitors' edges.
-tap_line psc psd 0 0 $width 0
-tap_line psc psd 0 $height $width $height
-tap_line psc psd 0 0 0 $height
-tap_line psc psd $width 0 $width $height
-foreach {x0 y0r x1 y1r} [list 0 0 $width 0 0 $height $width $height] {
-    wire m1 0.3 [expr {$x0 - 0.15}] $y0r [expr {$x1 + 0.15}] $y1r
-}
-foreach x [list 0 $width] {
-    wire m1 0.3 $x 0 $x $height
-}
-for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 2.0}]} {
-    via mcon $x 0
-    via mcon $x $height
-}
-for {set y 1.0} {$y < $height - 0.5} {set y [expr {$y + 2.0}]} {
-    via mcon 0 $y
-    via mcon $width $y
-}
+tap_ring $width $height
 
 # the array itself
 set pitch [expr {2 * [dict get $unit diff] + $row_gap}]

@@ -22,23 +22,13 @@ set ring_w 0.84
 source [file join [file dirname [info script]] common.tcl]
 cellname rename (UNNAMED) xo_bias
 
+# the units here tie their gate from the device's centre line, so this replaces the common tie_gate
 proc tie_gate {x y pins side} {
     set sd [dict get $pins sd]
     set gate [dict get $pins gate]
     set strip [dict get $pins strip]
     rect m1 [expr {$x + $side * ($strip - 0.1)}] $y \
         [expr {$x + $side * ($sd + 0.115)}] [expr {$y + $gate + 0.115}]
-}
-
-# a tap line on local interconnect with its contact and implant, as the kit draws its rings
-proc tap_line {contact diff x0 y0 x1 y1} {
-    rect li [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-    if {$y0 == $y1} {
-        rect $contact [expr {$x0 + 0.215}] [expr {$y0 - 0.085}] [expr {$x1 - 0.215}] [expr {$y1 + 0.085}]
-    } else {
-        rect $contact [expr {$x0 - 0.085}] [expr {$y0 + 0.215}] [expr {$x1 + 0.085}] [expr {$y1 - 0.215}]
-    }
-    rect $diff [expr {$x0 - 0.185}] [expr {$y0 - 0.185}] [expr {$x1 + 0.185}] [expr {$y1 + 0.185}]
 }
 
 # beta multiplier array

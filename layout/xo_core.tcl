@@ -79,25 +79,7 @@ foreach net {vxb vgx vgr xs xi xg} {
 # guard ring
 # One substrate tap ring around the core on local interconnect, strapped with
 # metal 1; it is vss.
-tap_line psc psd 0 0 $width 0
-tap_line psc psd 0 $height $width $height
-tap_line psc psd 0 0 0 $height
-tap_line psc psd $width 0 $width $height
-foreach {x0 y0 x1 y1} [list 0 0 $width 0 0 $height $width $height] {
-    wire m1 0.3 [expr {$x0 - 0.15}] $y0 [expr {$x1 + 0.15}] $y1
-}
-foreach x0 {0 1} {
-    set x [expr {$x0 * $width}]
-    wire m1 0.3 $x 0 $x $height
-}
-for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 2.0}]} {
-    via mcon $x 0
-    via mcon $x $height
-}
-for {set y 1.0} {$y < $height - 0.5} {set y [expr {$y + 2.0}]} {
-    via mcon 0 $y
-    via mcon $width $y
-}
+tap_ring $width $height
 
 # load array
 # M2's eight units and their diode Mbd share one row with Mbd at the centre, so
