@@ -66,9 +66,10 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - high
      - The detector is AC-coupled to XI through a capacitive divider, and its gate re-centres
        through an nmos resistance biased from the reference, about 0.2 ms.
-     - the regulator's open-loop bench inside osc, which drives XI's pad with a sine at the pad's
-       operating-point DC (the gate's falling DC lives behind the MIM, where the detector does not
-       look); ``amplitude_loop_stability`` waits for the model bench.
+     - the regulator's open-loop bench of the describing function, shared by the model bench and
+       osc, which drives XI's pad with a sine at the pad's operating-point DC (the gate's falling
+       DC lives behind the MIM, where the detector does not look); ``amplitude_loop_stability``
+       waits for the loop's linearisation in the model bench.
    * - 7
      - With the crystal's temperature coefficient in the transistor benches, the crystal alone
        is -56 to -88 ppm at 70 C and the function row fails for a reason outside the circuit.
@@ -135,7 +136,8 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - Every squarer device takes its bias from local nfet and pfet diodes with 1 pF of MIM each,
        fed from vbn and vbp through half-unit stacks.
      - the project row ``squarer_kickback`` (ripple on vbn and vbp at most 10 uV,
-       ``benches/squarer_kick.sp``) and the growth bench (``make growth``), run once outside CI.
+       ``benches/squarer_kick.sp``) and the growth bench (``make growth``), run once outside CI:
+       415.8 kohm from the envelope's growth at tt and mid code against 416.2 kohm by AC.
    * - 15
      - The amplitude rows at mid code hide the extreme codes, where the core needs the least and
        the most gm.

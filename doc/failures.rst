@@ -290,7 +290,7 @@ and no resistor length kept both 300 nA at fast_hot and 180 kohm at slow_cold.
 Plan figures against simulation
 -------------------------------
 
-The plan's figures were estimates; where the schematic simulation disagrees, the circuit follows
+The plan's figures were estimates; where the simulation disagrees, the circuit follows
 the simulation and no limit moves.
 
 .. list-table::
@@ -298,7 +298,7 @@ the simulation and no limit moves.
 
    * - Figure
      - Plan
-     - Simulation (schematic, tt unless named)
+     - Simulation (tt unless named)
    * - Beta-multiplier resistor for 25 nA a branch
      - about 3 Mohm
      - 3.5 Mohm (four 118 um segments of res_xhigh_po_0p35), refstart
@@ -307,16 +307,16 @@ the simulation and no limit moves.
      - 30.8 nA, a unit mirror with its drain at vdd carries about 24% more than the branch (refstart)
    * - Negative resistance at start-up, code 63
      - 273 kohm at tt, at least 180 kohm at slow_cold
-     - 272 kohm at tt, 196 kohm at slow_cold (rneg)
+     - 283 kohm at tt, 194 kohm at slow_cold (rneg, extracted)
    * - XI amplitude
      - 300 mV at 27 C, 340 mV at 70 C
-     - 271 mV at tt, 234 mV at slow_cold, 328 mV at fast_hot (osc's describing function)
+     - 314 mV at tt, 262 mV at slow_cold, 391 mV at fast_hot (model bench, extracted)
    * - Steady supply current
      - 230 nA
-     - 274 nA (osc transient)
+     - 305 nA (osc transient, extracted)
    * - Mid-code frequency error of the nominal crystal
      - about -11 ppm
-     - -9.6 ppm (osc transient)
+     - -8.7 ppm (osc transient, extracted)
 
 Open weaknesses
 ---------------
