@@ -349,10 +349,11 @@ def solve(setup, code, esr):
     """Rneg(A) of the core under the regulator, and the amplitude where it falls to esr."""
     op, y = operating_point(setup, code)
     _, passive = operating_point(setup, code, core_off=True)
-    startup = admittance.arm_impedance(*y).real
+    solution = Solution(op, y, passive, None, [], 0.0)
+    startup = solution.startup_rneg
     if startup < esr:
         print(f"* start-up negative resistance {startup / 1e3:.4g} kohm is below the ESR: the crystal cannot start")
-        return Solution(op, y, passive, None, [], 0.0)
+        return solution
     _, network = operating_point(setup, code, core_off=True, open_loop=True)
     curve = bias_curve(setup, code, op)
 
@@ -362,16 +363,22 @@ def solve(setup, code, esr):
     v1 = admittance.xi_per_arm_current(*y_loss)
     ratio = abs((v1 + admittance.arm_impedance(*y_loss)) / v1)
 
-    rows = []
-    previous = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]}
-    for amplitude in AMPLITUDES:
+    start = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]}
+
+    def point(amplitude, previous):
         reg = regulator(setup, code, op, curve, amplitude)
         bench = core(setup, code, op, network, amplitude, reg["vbcore"], ratio, previous)
-        previous = {"amplitude": amplitude, "vbcore": reg["vbcore"], "xo_dc": bench["xo_dc"], "xg_dc": bench["xg_dc"]}
         rneg = rneg_at(passive, bench["gm"])
-        rows.append((amplitude, reg, bench, rneg))
         print(_row_text(amplitude, reg, bench, rneg))
-        if rneg < esr:
+        return amplitude, reg, bench, rneg
+
+    def state(row):
+        return {"amplitude": row[0], "vbcore": row[1]["vbcore"], "xo_dc": row[2]["xo_dc"], "xg_dc": row[2]["xg_dc"]}
+
+    rows = []
+    for amplitude in AMPLITUDES:
+        rows.append(point(amplitude, state(rows[-1]) if rows else start))
+        if rows[-1][3] < esr:
             break
 
     # a crossing below the first grid point is bracketed by halving towards zero
@@ -379,12 +386,7 @@ def solve(setup, code, esr):
         amplitude = rows[0][0] / 2
         if amplitude < LOWEST_AMPLITUDE:
             raise measure.MeasureError(f"the negative resistance is below {esr:g} ohm down to {rows[0][0]:g} V")
-        reg = regulator(setup, code, op, curve, amplitude)
-        bench = core(setup, code, op, network, amplitude, reg["vbcore"], ratio,
-                     {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]})
-        rneg = rneg_at(passive, bench["gm"])
-        rows.insert(0, (amplitude, reg, bench, rneg))
-        print(_row_text(amplitude, reg, bench, rneg))
+        rows.insert(0, point(amplitude, start))
 
     # points at the interpolated crossing, since the regulator bends the curve sharply
     for _ in range(REFINE):
@@ -395,14 +397,9 @@ def solve(setup, code, esr):
         lower = max((row for row in rows if row[0] < guess), key=lambda row: row[0])
         # keep each new point inside the bracket, so that a knee in the curve still closes it
         guess = min(max(guess, lower[0] + 0.1 * (upper - lower[0])), upper - 0.1 * (upper - lower[0]))
-        reg = regulator(setup, code, op, curve, guess)
-        bench = core(setup, code, op, network, guess, reg["vbcore"], ratio,
-                     {"amplitude": lower[0], "vbcore": lower[1]["vbcore"],
-                      "xo_dc": lower[2]["xo_dc"], "xg_dc": lower[2]["xg_dc"]})
-        rneg = rneg_at(passive, bench["gm"])
-        rows = sorted(rows + [(guess, reg, bench, rneg)], key=lambda row: row[0])
-        print(_row_text(guess, reg, bench, rneg))
-        if abs(rneg - esr) < 0.2 * esr:
+        row = point(guess, state(lower))
+        rows = sorted(rows + [row], key=lambda row: row[0])
+        if abs(row[3] - esr) < 0.2 * esr:
             break
 
     amplitudes = [row[0] for row in rows]

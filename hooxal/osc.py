@@ -67,8 +67,7 @@ def main():
         "xi": op["xi_dc"] - xi_shift(target, setup.temp),
     }
     start.update({"xdut." + node: solution.at(node, 1) for node in describing.REGULATOR_NODES})
-    gm = float(np.interp(target, [row[0] for row in solution.rows], [row[2]["gm"] for row in solution.rows]))
-    y_target = admittance.with_core_current(solution.passive, gm)
+    y_target = admittance.with_core_current(solution.passive, solution.at("gm", 2))
     kick = target / abs(admittance.xi_per_arm_current(*y_target))
 
     time, (xi, xo, clk, vbcore_wave, xs, supply) = transient(setup, code, esr, start, kick)

@@ -37,15 +37,21 @@ proc stack {x y kinds} {
     }
 }
 
-# a kit device from its generator, placed with its centre on (x, y)
-proc device {name x y parameters} {
+# a kit device from its generator, one cell a size; generating moves the box, so it comes first
+proc device_cell {name parameters} {
     global device_cells
     set key [list $name $parameters]
     if {![info exists device_cells] || ![dict exists $device_cells $key]} {
         dict set device_cells $key [magic::gencell_makecell sky130::$name {*}$parameters]
     }
+    return [dict get $device_cells $key]
+}
+
+# a kit device placed with its centre on (x, y)
+proc device {name x y parameters} {
+    set cell [device_cell $name $parameters]
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell [dict get $device_cells $key] child 0 0
+    getcell $cell child 0 0
 }
 
 # metal 1 of the kit's one-finger mos generator, with source and drain strips
@@ -71,13 +77,9 @@ proc finish {cell} {
 
 # the same, mirrored left to right about its centre
 proc mirrored_device {name x y parameters} {
-    global device_cells
-    set key [list $name $parameters]
-    if {![info exists device_cells] || ![dict exists $device_cells $key]} {
-        dict set device_cells $key [magic::gencell_makecell sky130::$name {*}$parameters]
-    }
+    set cell [device_cell $name $parameters]
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell [dict get $device_cells $key] h child 0 0
+    getcell $cell h child 0 0
 }
 
 # joins a one-finger mos's upper gate strip to its source or drain strip (side -1 or 1)
