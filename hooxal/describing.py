@@ -313,26 +313,44 @@ def active_transconductance(measured, network, ratio):
 
 
 class Solution:
-    """The describing-function equilibrium at one corner and code."""
+    """The describing-function equilibrium at one corner and code, with the benches that made it."""
 
-    def __init__(self, op, y, passive, ratio, rows, amplitude):
+    def __init__(self, op, y, passive, ratio, rows, amplitude, benches=None):
         self.op = op
         self.y = y
         self.passive = passive
         self.ratio = ratio
         self.rows = rows
         self.amplitude = amplitude
+        self.benches = benches
 
-    def at(self, key, source):
-        """A figure of the open-loop benches (source 1 regulator, 2 core) at the equilibrium amplitude."""
+    def at(self, key, source, amplitude=None):
+        """A figure of the open-loop benches (source 1 regulator, 2 core), at the equilibrium amplitude unless given."""
         if not self.rows:
             raise measure.MeasureError("there is no oscillation to take a figure from")
         amplitudes = [row[0] for row in self.rows]
-        return float(np.interp(self.amplitude, amplitudes, [row[source][key] for row in self.rows]))
+        where = self.amplitude if amplitude is None else amplitude
+        return float(np.interp(where, amplitudes, [row[source][key] for row in self.rows]))
 
     @property
     def startup_rneg(self):
         return admittance.arm_impedance(*self.y).real
+
+    def curve(self):
+        """Rneg(A) under the regulator: the amplitudes of the rows and their negative resistance."""
+        return np.array([row[0] for row in self.rows]), np.array([row[3] for row in self.rows])
+
+    def add(self, amplitude):
+        """One more point of the curve, its core run started from the nearest lower row."""
+        lower = [row for row in self.rows if row[0] < amplitude]
+        previous = self.benches.state(max(lower, key=lambda row: row[0])) if lower else self.benches.start
+        self.rows = sorted(self.rows + [self.benches.point(amplitude, previous)], key=lambda row: row[0])
+
+    def crossing(self, esr):
+        """The amplitude where Rneg(A) falls to esr, adding points until they bracket and resolve it."""
+        self.rows = bracket(self.benches, self.rows, esr)
+        amplitudes, resistances = self.curve()
+        return measure.equilibrium(amplitudes, resistances, esr)
 
 
 def rneg_at(passive, gm):
@@ -343,6 +361,67 @@ def _row_text(amplitude, reg, bench, rneg):
     return (f"* A {amplitude * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
             f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V  "
             f"xs min {bench['xs_min']:.3f} V  idd {bench['idd'] * 1e9:.1f} nA")
+
+
+class Benches:
+    """The regulator and core benches at one corner and code, around the start-up operating point."""
+
+    def __init__(self, setup, code, op, passive, network, curve, ratio):
+        self.setup = setup
+        self.code = code
+        self.op = op
+        self.passive = passive
+        self.network = network
+        self.bias = curve
+        self.ratio = ratio
+        self.start = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]}
+
+    def point(self, amplitude, previous):
+        reg = regulator(self.setup, self.code, self.op, self.bias, amplitude)
+        bench = core(self.setup, self.code, self.op, self.network, amplitude, reg["vbcore"], self.ratio, previous)
+        rneg = rneg_at(self.passive, bench["gm"])
+        print(_row_text(amplitude, reg, bench, rneg))
+        return amplitude, reg, bench, rneg
+
+    @staticmethod
+    def state(row):
+        return {"amplitude": row[0], "vbcore": row[1]["vbcore"], "xo_dc": row[2]["xo_dc"], "xg_dc": row[2]["xg_dc"]}
+
+
+def bracket(benches, rows, esr):
+    """Rows that bracket the crossing of esr, from the grid, by halving below it, then refined."""
+    rows = list(rows)
+    if not rows or rows[-1][3] >= esr:
+        for amplitude in AMPLITUDES:
+            if rows and amplitude <= rows[-1][0]:
+                continue
+            rows.append(benches.point(amplitude, benches.state(rows[-1]) if rows else benches.start))
+            if rows[-1][3] < esr:
+                break
+
+    # a crossing below the first grid point is bracketed by halving towards zero
+    while rows[0][3] < esr:
+        amplitude = rows[0][0] / 2
+        if amplitude < LOWEST_AMPLITUDE:
+            raise measure.MeasureError(f"the negative resistance is below {esr:g} ohm down to {rows[0][0]:g} V")
+        rows.insert(0, benches.point(amplitude, benches.start))
+    if rows[-1][3] >= esr:
+        raise measure.MeasureError(f"the negative resistance stays above {esr:g} ohm up to {rows[-1][0]:g} V")
+
+    # points at the interpolated crossing, since the regulator bends the curve sharply
+    for _ in range(REFINE):
+        amplitudes = [row[0] for row in rows]
+        resistances = [row[3] for row in rows]
+        guess = measure.equilibrium(amplitudes, resistances, esr)
+        upper = min(row[0] for row in rows if row[0] > guess)
+        lower = max((row for row in rows if row[0] < guess), key=lambda row: row[0])
+        # keep each new point inside the bracket, so that a knee in the curve still closes it
+        guess = min(max(guess, lower[0] + 0.1 * (upper - lower[0])), upper - 0.1 * (upper - lower[0]))
+        row = benches.point(guess, benches.state(lower))
+        rows = sorted(rows + [row], key=lambda row: row[0])
+        if abs(row[3] - esr) < 0.2 * esr:
+            break
+    return rows
 
 
 def solve(setup, code, esr):
@@ -363,45 +442,8 @@ def solve(setup, code, esr):
     v1 = admittance.xi_per_arm_current(*y_loss)
     ratio = abs((v1 + admittance.arm_impedance(*y_loss)) / v1)
 
-    start = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]}
-
-    def point(amplitude, previous):
-        reg = regulator(setup, code, op, curve, amplitude)
-        bench = core(setup, code, op, network, amplitude, reg["vbcore"], ratio, previous)
-        rneg = rneg_at(passive, bench["gm"])
-        print(_row_text(amplitude, reg, bench, rneg))
-        return amplitude, reg, bench, rneg
-
-    def state(row):
-        return {"amplitude": row[0], "vbcore": row[1]["vbcore"], "xo_dc": row[2]["xo_dc"], "xg_dc": row[2]["xg_dc"]}
-
-    rows = []
-    for amplitude in AMPLITUDES:
-        rows.append(point(amplitude, state(rows[-1]) if rows else start))
-        if rows[-1][3] < esr:
-            break
-
-    # a crossing below the first grid point is bracketed by halving towards zero
-    while rows[0][3] < esr:
-        amplitude = rows[0][0] / 2
-        if amplitude < LOWEST_AMPLITUDE:
-            raise measure.MeasureError(f"the negative resistance is below {esr:g} ohm down to {rows[0][0]:g} V")
-        rows.insert(0, point(amplitude, start))
-
-    # points at the interpolated crossing, since the regulator bends the curve sharply
-    for _ in range(REFINE):
-        amplitudes = [row[0] for row in rows]
-        resistances = [row[3] for row in rows]
-        guess = measure.equilibrium(amplitudes, resistances, esr)
-        upper = min(row[0] for row in rows if row[0] > guess)
-        lower = max((row for row in rows if row[0] < guess), key=lambda row: row[0])
-        # keep each new point inside the bracket, so that a knee in the curve still closes it
-        guess = min(max(guess, lower[0] + 0.1 * (upper - lower[0])), upper - 0.1 * (upper - lower[0]))
-        row = point(guess, state(lower))
-        rows = sorted(rows + [row], key=lambda row: row[0])
-        if abs(row[3] - esr) < 0.2 * esr:
-            break
-
+    benches = Benches(setup, code, op, passive, network, curve, ratio)
+    rows = bracket(benches, [], esr)
     amplitudes = [row[0] for row in rows]
     resistances = [row[3] for row in rows]
-    return Solution(op, y, passive, ratio, rows, measure.equilibrium(amplitudes, resistances, esr))
+    return Solution(op, y, passive, ratio, rows, measure.equilibrium(amplitudes, resistances, esr), benches)
