@@ -287,6 +287,20 @@ upper bound was moved from 300 to 400 nA, because the reference follows n UT ln 
 puts 70 C and low resistors together, so the current spans a factor of about 1.9 over the corners
 and no resistor length kept both 300 nA at fast_hot and 180 kohm at slow_cold.
 
+Trim reach with the loads 20% off
+---------------------------------
+
+The production procedure was run over 1000 sampled crystals with a fixed seed
+(``hooxal.production.residuals``, model), the tester holding the plan's typical loads and the
+true loads scaled from them. With the true loads equal to the tester's, the residuals ran from
+-1.01 to +1.01 ppm, with them 10% below from -0.91 to +0.91 ppm and 10% above from -1.28 to
++1.10 ppm. With the true loads 20% below, 75 crystals between +14.2 and +20 ppm ended at code 63
+at up to +7.43 ppm, because the smaller load cannot pull them down to 32768 Hz. With them 20%
+above, 54 crystals between -19.9 and -15.7 ppm ended at code 0 at down to -7.79 ppm. The crystals
+within reach stayed inside -0.78 to +0.82 ppm and -1.21 to +1.27 ppm, so the procedure is not
+the cause. Whether the residual rows hold depends on the load range that the bank AC gives at
+typical, which the model bench is to run, and nothing is mended here.
+
 Plan figures against simulation
 -------------------------------
 
