@@ -1,6 +1,15 @@
-"""The model command bench: the XI amplitude where the core's negative resistance under the regulator falls to the ESR."""
+"""The model command bench.
 
-from . import crystal, describing, spice
+Every run solves the XI amplitude where the core's negative resistance under the regulator falls to
+the ESR. The plain run at each corner (mid code, worst-case ESR, no mismatch) also gives the trim,
+the production residual, start-up, the amplitude loop's phase margin and the agreement with the
+AC; the runs at other codes or ESR and the mismatch samples are judged on the amplitude alone.
+"""
+
+from . import admittance, agreement, crystal, describing, loop, production, pulling, spice, startup, trim
+
+# points of Rneg(A) below the grid for the start-up envelope
+STARTUP_AMPLITUDES = (0.02, 0.05, 0.1)
 
 
 def main():
@@ -15,6 +24,96 @@ def main():
         print(f"vbcore_v = {solution.at('vbcore', 1):.5g}")
         print(f"gm_us = {solution.at('gm', 2) * 1e6:.5g}")
     print(f"xi_amplitude_mv = {solution.amplitude * 1e3:.5g}")
+
+    plain = not any(setup.params.get(key) for key in ("code", "esr", "seed"))
+    if plain and solution.rows:
+        pins = trim_figures(setup, solution)
+        startup_figures(setup, solution)
+        loop_figures(setup, solution)
+        agreement_figures(setup, solution, pins)
+
+
+def trim_figures(setup, solution):
+    """Pulling over the 64 codes with the pins' totals, and the production procedure over sampled crystals."""
+    network = trim.pins(setup)
+
+    # the core at its start-up bias, on top of the core-off network, from the mid-code operating point
+    on, off = trim.Pins([solution.y]), trim.Pins([solution.passive])
+    pins = network.shifted(on.c_xi[0] - off.c_xi[0], on.c_xo[0] - off.c_xo[0])
+    loads = pulling.load(pins.c_xi, pins.c_xo, pins.c_between)
+    span, step = pulling.span_and_step(loads)
+    nominal = pulling.frequency(crystal.F_SERIES, crystal.C1, crystal.C0, loads)
+    for name, values in (("c_xi", pins.c_xi), ("c_xo", pins.c_xo), ("c_between", pins.c_between), ("load", loads)):
+        print(f"* {name} pF, codes 0 32 63: " + " ".join(f"{values[k] * 1e12:.4f}" for k in (0, 32, 63)))
+    print(f"* bank conductance nS, codes 0 to 63: xi {pins.g_xi.min() * 1e9:.3f} to {pins.g_xi.max() * 1e9:.3f}, "
+          f"xo {pins.g_xo.min() * 1e9:.3f} to {pins.g_xo.max() * 1e9:.3f}")
+    print(f"trim_range_ppm = {span:.5g}")
+    print(f"trim_step_ppm = {step:.5g}")
+    print(f"mid_code_error_ppm = {pulling.ppm(nominal[describing.CODE], crystal.F_NOMINAL):.5g}")
+    print(f"reach_low_ppm = {pulling.ppm(nominal[-1], nominal[describing.CODE]):.5g}")
+    print(f"reach_high_ppm = {pulling.ppm(nominal[0], nominal[describing.CODE]):.5g}")
+
+    residuals = production.residuals(production.sample(), loads)
+    print(f"residual_min_ppm = {residuals.min():.5g}")
+    print(f"residual_max_ppm = {residuals.max():.5g}")
+    return network
+
+
+def startup_figures(setup, solution):
+    """Power-on delay, then the envelope from the thermal floor to 90% of the amplitude at the typical ESR."""
+    lowest = solution.rows[0][0]
+    for amplitude in STARTUP_AMPLITUDES:
+        if amplitude < lowest:
+            solution.add(amplitude)
+    final = solution.crossing(crystal.ESR_TYPICAL)
+    amplitudes, resistances = solution.curve()
+    amplitudes = [0.0] + list(amplitudes)
+    resistances = [solution.startup_rneg] + list(resistances)
+    floor = startup.floor_amplitude(solution.y, setup.temp)
+    # below the first bench point the curve runs to the small-signal value at zero amplitude
+    time, grid = startup.envelope(amplitudes, resistances, crystal.ESR_TYPICAL, floor, startup.FINAL_SHARE * final)
+    delay, parts = startup.power_on(setup, solution.benches.code, solution.op)
+    clean = startup.clean_amplitude(setup, solution.benches.code, solution.op)
+
+    print(f"* start-up curve: " + " ".join(f"{a * 1e3:.0f} mV {r / 1e3:.1f} kohm" for a, r in zip(amplitudes, resistances)))
+    print("* power-on settling ms: " + " ".join(f"{node} {value * 1e3:.3f}" for node, value in parts.items()))
+    print(f"xi_floor_uv = {floor * 1e6:.5g}")
+    print(f"xi_amplitude_typical_mv = {final * 1e3:.5g}")
+    print(f"power_on_ms = {delay * 1e3:.5g}")
+    print(f"envelope_ms = {time[-1] * 1e3:.5g}")
+    print(f"startup_ms = {(delay + time[-1]) * 1e3:.5g}")
+    print(f"clean_amplitude_mv = {clean * 1e3:.5g}")
+    print(f"clean_clock_ms = {(delay + startup.time_to(time, grid, clean)) * 1e3:.5g}")
+
+
+def loop_figures(setup, solution):
+    parts = loop.margin(setup, solution)
+    print(f"* loop: R_A {parts['r_amplitude'] / 1e3:.4g} kohm/V, R_v {parts['r_vbcore'] / 1e3:.4g} kohm/V, "
+          f"k_r {parts['k_r']:.4g} V/V, filter {parts['filter_tau'] * 1e3:.4g} ms, "
+          f"gain {parts['gain']:.4g} 1/s, envelope pole {parts['pole']:.4g} 1/s, "
+          f"gate phase at crossover {parts['gate_phase']:.3g} deg")
+    print(f"loop_crossover_rad_s = {parts['crossover']:.5g}")
+    print(f"loop_phase_margin_deg = {parts['phase_margin']:.5g}")
+
+
+def agreement_figures(setup, solution, pins):
+    """The equations' Rneg at codes 0 and 63 against the AC of the whole macro at start-up bias.
+
+    The equations take the pins from the core-off network and only gm and gds from the core's own
+    open-loop bench, so the core's capacitances at its bias are left to the comparison.
+    """
+    _, y_open = describing.operating_point(setup, solution.benches.code, open_loop=True)
+    gm, gds = agreement.core_small_signal(y_open, solution.benches.network)
+    model, reference = [], []
+    for code in agreement.CODES:
+        _, y = describing.operating_point(setup, code)
+        reference.append(admittance.arm_impedance(*y).real)
+        model.append(agreement.model_rneg(pins, code, gm, gds))
+        print(f"rneg_model_code{code}_kohm = {model[-1] / 1e3:.5g}")
+        print(f"rneg_ac_code{code}_kohm = {reference[-1] / 1e3:.5g}")
+    print(f"* core at start-up bias: gm {gm * 1e6:.4g} uS, gds {gds * 1e9:.4g} nS")
+    _, worst = agreement.error_pct(model, reference)
+    print(f"rneg_error_pct = {worst:.4g}")
 
 
 if __name__ == "__main__":

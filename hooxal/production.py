@@ -13,12 +13,13 @@ SEED = 1
 CRYSTAL_COUNT = 1000
 
 # tester's pin capacitances, typical
-# C_XI and C_XO run linearly from code 0 to code 63 and stand in until the bank AC at typical gives them
-C_XI0 = 6.3e-12
-DC_XI = (12.1e-12 - C_XI0) / 63
-C_XO0 = 12.7e-12
-DC_XO = (24.1e-12 - C_XO0) / 63
-C_BETWEEN = 0.3e-12
+# the model bench at tt on the extracted core: pin totals at codes 0 and 63 with the core at its
+# start-up bias; the bank is binary, so the tester takes them as linear in the code
+C_XI0 = 6.454e-12
+DC_XI = (12.258e-12 - C_XI0) / 63
+C_XO0 = 10.181e-12
+DC_XO = (21.789e-12 - C_XO0) / 63
+C_BETWEEN = 0.305e-12
 
 # every reading after a code change waits this long, because the change steps XI and XO by up to
 # 0.6 V and the clock loses edges until their DC recovers. The value stands until the code-step

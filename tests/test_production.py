@@ -7,10 +7,13 @@ from hooxal import crystal, production, pulling
 
 FINDING = production.Crystal(-14.5, 1.19 * crystal.C1, 0.8 * crystal.C0, 30e3)
 
+# the plan's linear pin capacitances, so that the hand cases below do not move with the tester's table
+PLAN = pulling.load(6.3e-12 + np.arange(64) * 5.8e-12 / 63, 12.7e-12 + np.arange(64) * 11.4e-12 / 63, 0.3e-12)
+
 
 class Recording(production.Part):
     def __init__(self, xtal, loads=None, readings=None):
-        super().__init__(xtal, production.typical_loads() if loads is None else loads)
+        super().__init__(xtal, PLAN if loads is None else loads)
         self.readings = list(readings or [])
         self.events = []
 
@@ -35,7 +38,7 @@ def error_ppm(part, code):
 
 def test_finding_crystal_ends_inside_two_ppm():
     part = Recording(FINDING)
-    code = production.trim(part)
+    code = production.trim(part, PLAN)
     codes = [event[1] for event in part.events if event[0] == "code"]
     assert error_ppm(part, production.MID_CODE) == pytest.approx(-28.6, abs=0.1)
     assert codes == [32, 14, code]
@@ -45,8 +48,8 @@ def test_finding_crystal_ends_inside_two_ppm():
 
 
 def test_second_correction_without_the_rescale_misses():
-    part = production.Part(FINDING, production.typical_loads())
-    loads = production.typical_loads()
+    part = production.Part(FINDING, PLAN)
+    loads = PLAN
     second = part.reading(14)
     f_series = production.anchor(second, 14, crystal.C1, crystal.C0, loads)
     code = production.nearest_code(f_series, crystal.C1, crystal.C0, loads)
@@ -55,7 +58,7 @@ def test_second_correction_without_the_rescale_misses():
 
 
 def test_rescale_recovers_c1():
-    loads = production.typical_loads()
+    loads = PLAN
     part = production.Part(production.Crystal(0.0, 1.19 * crystal.C1, crystal.C0, 30e3), loads)
     first = (32, part.reading(32))
     second = (13, part.reading(13))
@@ -67,13 +70,13 @@ def test_nominal_crystal_on_the_tester_loads():
     # code 24: C_XI 6.3 + 24 (5.8 / 63) = 8.5095 pF, C_XO 12.7 + 24 (11.4 / 63) = 17.0429 pF,
     # CL 8.5095 x 17.0429 / 25.5524 + 0.3 = 5.9757 pF; code 25 gives 6.0367 pF, so 24 is nearest 6.0 pF
     part = Recording(production.TYPICAL)
-    assert production.typical_loads()[24] == pytest.approx(5.9757e-12, rel=1e-4)
-    assert production.trim(part) == 24
+    assert PLAN[24] == pytest.approx(5.9757e-12, rel=1e-4)
+    assert production.trim(part, PLAN) == 24
 
 
 def test_every_reading_after_a_change_waits_the_settle_time():
     part = Recording(FINDING)
-    production.trim(part)
+    production.trim(part, PLAN)
     reads = [event for event in part.events if event[0] == "read"]
     assert len(reads) == 2
     assert all(waited == production.SETTLE_S for _, _, waited in reads)
@@ -81,9 +84,9 @@ def test_every_reading_after_a_change_waits_the_settle_time():
 
 
 def test_mid_code_pick_skips_the_rescale():
-    on_target = -error_ppm(production.Part(production.TYPICAL, production.typical_loads()), 32)
+    on_target = -error_ppm(production.Part(production.TYPICAL, PLAN), 32)
     part = Recording(production.Crystal(on_target, crystal.C1, crystal.C0, 27e3))
-    assert production.trim(part) == 32
+    assert production.trim(part, PLAN) == 32
     assert len([event for event in part.events if event[0] == "read"]) == 1
 
 
@@ -91,30 +94,30 @@ def test_mid_code_pick_skips_the_rescale():
 @pytest.mark.parametrize("position", [0, 1])
 def test_bad_reading_fails(bad, position):
     good = Recording(FINDING)
-    production.trim(good)
+    production.trim(good, PLAN)
     readings = [event for event in good.events if event[0] == "read"]
     values = [good.frequency(code) for _, code, _ in readings]
     values[position] = bad
     with pytest.raises(production.TrimError):
-        production.trim(Recording(FINDING, readings=values))
+        production.trim(Recording(FINDING, readings=values), PLAN)
 
 
 @pytest.mark.parametrize("move", [0.0, -20e-6])
 def test_slope_of_no_change_or_the_wrong_sign_fails(move):
-    mid = production.Part(FINDING, production.typical_loads()).frequency(32)
+    mid = production.Part(FINDING, PLAN).frequency(32)
     with pytest.raises(production.TrimError):
-        production.trim(Recording(FINDING, readings=[mid, mid * (1 + move)]))
+        production.trim(Recording(FINDING, readings=[mid, mid * (1 + move)]), PLAN)
 
 
 @pytest.mark.parametrize("scale", [0.8, 1.2])
 def test_tester_loads_twenty_percent_off(scale):
     part = Recording(FINDING)
-    code = production.trim(part, production.typical_loads() * scale)
+    code = production.trim(part, PLAN * scale)
     assert abs(error_ppm(part, code)) < 2
 
 
 def test_garbled_load_table_fails():
-    loads = production.typical_loads()
+    loads = PLAN
     with pytest.raises(pulling.PullingError):
         production.trim(Recording(FINDING), loads[::-1])
     with pytest.raises(pulling.PullingError):
@@ -122,7 +125,7 @@ def test_garbled_load_table_fails():
 
 
 def test_code_outside_the_bank_fails():
-    part = production.Part(FINDING, production.typical_loads())
+    part = production.Part(FINDING, PLAN)
     for code in (-1, 64):
         with pytest.raises(production.TrimError):
             part.set_code(code)
@@ -158,7 +161,7 @@ def test_sample_spreads():
 
 
 def test_thousand_crystals_inside_two_ppm():
-    errors = production.residuals(production.sample(), production.typical_loads())
+    errors = production.residuals(production.sample(), PLAN, PLAN)
     assert errors.shape == (1000,)
     assert np.all(np.abs(errors) < 2)
     assert np.max(np.abs(errors)) > 0.5
@@ -172,3 +175,9 @@ def test_counter_error_within_its_resolution(gate):
     assert counter.resolution_ppm == pytest.approx(0.01 / gate)
     assert np.max(np.abs(errors)) <= counter.resolution_ppm
     assert np.max(np.abs(errors)) > 0.5 * counter.resolution_ppm
+
+
+def test_tester_table_rises_with_the_code():
+    loads = production.typical_loads()
+    pulling.check_loads(loads)
+    assert 3e-12 < loads[0] < loads[63] < 10e-12
