@@ -6,6 +6,8 @@ the production residual, start-up, the amplitude loop's phase margin and the agr
 AC; the runs at other codes or ESR and the mismatch samples are judged on the amplitude alone.
 """
 
+import json
+
 from . import admittance, agreement, crystal, describing, loop, production, pulling, spice, startup, trim
 
 # points of Rneg(A) below the grid for the start-up envelope
@@ -27,13 +29,16 @@ def main():
 
     plain = not any(setup.params.get(key) for key in ("code", "esr", "seed"))
     if plain and solution.rows:
-        pins = trim_figures(setup, solution)
-        startup_figures(setup, solution)
+        curves = {"corner": setup.corner, "amplitude": solution.amplitude}
+        pins = trim_figures(setup, solution, curves)
+        startup_figures(setup, solution, curves)
         loop_figures(setup, solution)
         agreement_figures(setup, solution, pins)
+        # the datasheet's plots read these
+        (setup.folder / "curves.json").write_text(json.dumps(curves))
 
 
-def trim_figures(setup, solution):
+def trim_figures(setup, solution, curves):
     """Pulling over the 64 codes with the pins' totals, and the production procedure over sampled crystals."""
     network = trim.pins(setup)
 
@@ -54,12 +59,13 @@ def trim_figures(setup, solution):
     print(f"reach_high_ppm = {pulling.ppm(nominal[0], nominal[describing.CODE]):.5g}")
 
     residuals = production.residuals(production.sample(), loads)
+    curves.update(loads=list(loads), frequency=list(nominal), residuals=list(residuals))
     print(f"residual_min_ppm = {residuals.min():.5g}")
     print(f"residual_max_ppm = {residuals.max():.5g}")
     return network
 
 
-def startup_figures(setup, solution):
+def startup_figures(setup, solution, curves):
     """Power-on delay, then the envelope from the thermal floor to 90% of the amplitude at the typical ESR."""
     lowest = solution.rows[0][0]
     for amplitude in STARTUP_AMPLITUDES:
@@ -75,6 +81,8 @@ def startup_figures(setup, solution):
     delay, parts = startup.power_on(setup, solution.benches.code, solution.op)
     clean = startup.clean_amplitude(setup, solution.benches.code, solution.op)
 
+    curves.update(envelope_time=list(time), envelope_amplitude=list(grid), curve_amplitude=amplitudes,
+                  curve_rneg=resistances, power_on=delay, clean_amplitude=clean)
     print(f"* start-up curve: " + " ".join(f"{a * 1e3:.0f} mV {r / 1e3:.1f} kohm" for a, r in zip(amplitudes, resistances)))
     print("* power-on settling ms: " + " ".join(f"{node} {value * 1e3:.3f}" for node, value in parts.items()))
     print(f"xi_floor_uv = {floor * 1e6:.5g}")

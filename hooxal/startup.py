@@ -8,6 +8,9 @@ from . import admittance, crystal, describing, measure, spice
 
 BOLTZMANN = 1.380649e-23
 POWER_ON_RAMP = 10e-6
+# the board's ESD diodes give no operating point near zero bias at slow_cold, so the ramp starts
+# at 0.3 V, below every threshold, where every block is still off
+POWER_ON_FROM = 0.3
 POWER_ON_STOP = 100e-3
 POWER_ON_STEP = 20e-6
 POWER_ON_BAND = 0.01
@@ -68,13 +71,16 @@ def power_on(setup, code, op):
     there gives the run's length.
     """
     deck = setup.preamble("* power-on, the arm left out") + f"""
-Vdd vdd 0 pwl(0 0 {POWER_ON_RAMP:.6e} {{vdd}})
+Vdd supply 0 pwl(0 {POWER_ON_FROM} {POWER_ON_RAMP:.6e} {{vdd}})
+Rsupply supply vdd 100
 {describing.trim_sources(code)}
 Xdut vdd 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal
 Cclk clk 0 50f
 Xboard xi xo vdd 0 board
 Xc0 xo xi crystal_static
-.tran {POWER_ON_STEP:.6e} {POWER_ON_STOP:.6e} 0 {POWER_ON_STEP:.6e} uic
+* gear, because no resonator is in this run and trapezoidal steps ring in the capacitor currents
+.options method=gear
+.tran {POWER_ON_STEP:.6e} {POWER_ON_STOP:.6e} 0 {POWER_ON_STEP:.6e}
 .control
 run
 linearize v(xi) v(xo) v(xdut.xcore.xg) v(xdut.vbcore)
