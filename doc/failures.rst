@@ -287,6 +287,34 @@ upper bound was moved from 300 to 400 nA, because the reference follows n UT ln 
 puts 70 C and low resistors together, so the current spans a factor of about 1.9 over the corners
 and no resistor length kept both 300 nA at fast_hot and 180 kohm at slow_cold.
 
+Poly resistor bodies silent in .noise
+-------------------------------------
+
+The kit models the body of ``res_xhigh_po`` as a resistor whose value is an expression of its own
+voltages, and ngspice gives such a resistor no noise. In a check with one 118 um piece, only its
+two head resistors made noise. The jitter estimate's decks now put a plain resistor of each
+body's own value, taken from its operating point, beside each of the reference's 32 extracted
+pieces, with a noiseless conductance of the opposite sign, so the operating point stays where it
+was (the supply current moved by 1.1e-6 at slow_cold). A short noise run checks that they
+contribute. At tt the restored noise raises the estimate's part from the macro's noise on XI from
+1394 to 1442 ps and the core's part through the crystal from 0.424 to 0.437 ps.
+
+A noise summary count that cut the spectrum
+-------------------------------------------
+
+ngspice keeps each device's integrated noise only when the noise command is given a summary
+count, and with a count of 1000 over a 451-point sweep the spectrum kept a single row. The poly
+check now has a short run of its own (5 points a decade, 1 kHz to 1 MHz, a summary at every
+point), and the spectra come from separate runs without a count.
+
+A test tolerance that passed a factor of 2 pi
+---------------------------------------------
+
+``pytest.approx`` adds an absolute tolerance of 1e-12 to every comparison, more than the jitter
+figures in seconds (3e-14 s in the test near the carrier). A test therefore passed with the
+crossing slope written as f0 I in place of w0 I. Every comparison in the jitter tests now sets
+``abs=0``, and each known answer was checked to fail under that change and under a halved weight.
+
 Plan figures against simulation
 -------------------------------
 
