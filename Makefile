@@ -7,8 +7,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
 PACKAGES := numpy scipy matplotlib pytest
+PYTHON_EXE ?= python3
 
-.PHONY: all install netlists layout osc size crossings growth test check clean
+.PHONY: all install netlists layout osc size crossings growth datasheet test check clean
 
 all: install osc
 
@@ -64,6 +65,16 @@ crossings: install netlists layout
 # envelope growth from the start-up operating point against rneg's AC, outside CI
 growth: install netlists layout
 	signoff sim outside/growth.toml growth --corner tt --samples 0 --out build/growth
+
+# the datasheet's plots from the model and rneg benches at the three corners, outside CI
+RNEG_CODES := 0,8,16,24,32,40,48,56,63
+
+datasheet: install netlists layout
+	@mkdir -p build/datasheet doc/plots
+	signoff sim signoff/hooxal.toml model --samples 0 -j 8 --out build/datasheet/model > build/datasheet/model.log 2>&1
+	signoff sim signoff/hooxal.toml rneg --at code=$(RNEG_CODES) --samples 0 -j 8 --out build/datasheet/rneg > build/datasheet/rneg.log 2>&1
+	python3 -m hooxal.datasheet build/datasheet doc/plots
+	$(PYTHON_EXE) layout/plot.py build/layout doc/plots/layout.png
 
 test: install
 	python3 -m pytest -q tests

@@ -447,3 +447,51 @@ def solve(setup, code, esr):
     amplitudes = [row[0] for row in rows]
     resistances = [row[3] for row in rows]
     return Solution(op, y, passive, ratio, rows, measure.equilibrium(amplitudes, resistances, esr), benches)
+
+
+def split_top():
+    """The top as hooxal_split, each instance on a supply of its own (vdd_NAME), in the top's order."""
+    lines = (spice.ROOT / "top" / "hooxal.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt hooxal "))
+    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
+    instances = [line.split() for line in lines[start + 1:end] if line[:1].lower() == "x"]
+    if any(words[1] != "vdd" for words in instances):
+        raise spice.SimulationError("an instance of the top does not take vdd as its first port")
+    names = [words[0].lower() for words in instances]
+    ports = lines[start].split()[3:]
+    body = [" ".join([words[0], f"vdd_{words[0].lower()}"] + words[2:]) for words in instances]
+    header = ".subckt hooxal_split " + " ".join([f"vdd_{name}" for name in names] + ports)
+    return names, "\n".join([header] + body + [".ends hooxal_split"])
+
+
+def supply_by_block(setup, code, vbcore):
+    """Each block's supply current at DC with vbcore held at its value in oscillation, in nA.
+
+    M2 sets M1's mean current, so the core's DC current is its mean in oscillation; the regulator's
+    and the squarer's depend on the swing and are taken from their own benches.
+    """
+    names, top = split_top()
+    supplies = "\n".join(f"V{name} vdd_{name} 0 {{vdd}}" for name in names)
+    ports = " ".join(f"vdd_{name}" for name in names)
+    deck = setup.preamble("* supply current by block at the equilibrium core bias") + f"""
+{top}
+{trim_sources(code)}
+Xdut {ports} 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal_split
+Cclk clk 0 50f
+Vdd vdd 0 {{vdd}}
+Xboard xi xo vdd 0 board
+Xc0 xo xi crystal_static
+Vhold xdut.vbcore 0 {vbcore:.6g}
+Vprobe vdd probe 0
+XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.control
+op
+let iref_na = i(Vprobe)*1e9
+if iref_na lt 5
+  echo "Error: the reference has not started, iref_na = $&iref_na"
+end
+""" + "\n".join(f"let {name}_na = -i(V{name})*1e9\nprint {name}_na" for name in names) + """
+.endc
+"""
+    found = spice.run(setup, "supply_by_block", deck, [f"{name}_na" for name in names])
+    return {name: found[f"{name}_na"] for name in names}

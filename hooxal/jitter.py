@@ -410,28 +410,3 @@ def report(result):
     for key in ("core", "crystal", "pin", "squarer"):
         print(f"jitter_estimate_{key}_ps = {result[key]:.4g}")
     print(f"jitter_estimate_ps = {result['total']:.4g}")
-
-
-def main():
-    setup = spice.Setup.from_environment()
-    code = int(spice.number(setup.params.get("code", describing.CODE)))
-    esr = spice.number(setup.params.get("esr", crystal.ESR_MAX))
-    if "amplitude" in setup.params and "vbcore" in setup.params:
-        amplitude = spice.number(setup.params["amplitude"])
-        vbcore = spice.number(setup.params["vbcore"])
-    else:
-        solution = describing.solve(setup, code, esr)
-        if not solution.rows:
-            raise measure.MeasureError("the crystal cannot start, so there is no steady bias to estimate at")
-        amplitude, vbcore = solution.amplitude, solution.at("vbcore", 1)
-    print(f"xi_amplitude_mv = {amplitude * 1e3:.5g}")
-    print(f"vbcore_v = {vbcore:.5g}")
-    result = estimate(setup, code, vbcore, amplitude, esr)
-    print(f"arm_current_ua = {result['arm_current_ua']:.4g}")
-    print(f"squarer_gain = {result['squarer_gain']:.4g}")
-    print(f"trip_offset_mv = {result['trip_offset_mv']:.4g}")
-    report(result)
-
-
-if __name__ == "__main__":
-    spice.command("jitter", main)

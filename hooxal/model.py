@@ -8,7 +8,7 @@ AC; the runs at other codes or ESR and the mismatch samples are judged on the am
 
 import json
 
-from . import admittance, agreement, crystal, describing, loop, production, pulling, spice, startup, trim
+from . import admittance, agreement, crystal, describing, jitter, loop, production, pulling, spice, startup, trim
 
 # points of Rneg(A) below the grid for the start-up envelope
 STARTUP_AMPLITUDES = (0.02, 0.05, 0.1)
@@ -34,6 +34,8 @@ def main():
         startup_figures(setup, solution, curves)
         loop_figures(setup, solution)
         agreement_figures(setup, solution, pins)
+        supply_figures(setup, solution)
+        jitter.report(jitter.estimate(setup, solution.benches.code, solution.at("vbcore", 1), solution.amplitude, esr))
         # the datasheet's plots read these
         (setup.folder / "curves.json").write_text(json.dumps(curves))
 
@@ -122,6 +124,19 @@ def agreement_figures(setup, solution, pins):
     print(f"* core at start-up bias: gm {gm * 1e6:.4g} uS, gds {gds * 1e9:.4g} nS")
     _, worst = agreement.error_pct(model, reference)
     print(f"rneg_error_pct = {worst:.4g}")
+
+
+def supply_figures(setup, solution):
+    """Supply current by block: the reference, core and banks at DC with vbcore at its equilibrium,
+    the regulator from the core's open-loop run at the equilibrium amplitude less the other two."""
+    blocks = describing.supply_by_block(setup, solution.benches.code, solution.at("vbcore", 1))
+    open_loop = solution.at("idd", 2) * 1e9
+    banks = blocks["xbankxi"] + blocks["xbankxo1"] + blocks["xbankxo2"]
+    print(f"supply_reference_na = {blocks['xbias']:.4g}")
+    print(f"supply_core_na = {blocks['xcore']:.4g}")
+    print(f"supply_regulator_na = {open_loop - blocks['xbias'] - blocks['xcore']:.4g}")
+    print(f"supply_banks_na = {banks:.4g}")
+    print(f"* squarer at rest, for reference only: {blocks['xsquarer']:.4g} nA")
 
 
 if __name__ == "__main__":

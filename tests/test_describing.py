@@ -58,3 +58,25 @@ def test_settled_value_falling_towards_its_end():
 def test_settled_value_without_a_series_takes_the_last_window():
     assert describing.settled_value([1.0, 1.0, 1.0]) == (1.0, 0.0)
     assert describing.settled_value([1.0, 2.0, 1.5]) == (1.5, 0.5)
+
+
+def test_split_top_gives_each_block_its_supply(tmp_path, monkeypatch):
+    (tmp_path / "top").mkdir()
+    (tmp_path / "top" / "hooxal.spice").write_text(
+        ".subckt hooxal vdd vss xi xo clk\nxbias vdd vss vbn vbp xo_bias\n"
+        "xcore vdd vss xi xo vbn vbcore xo_core\nxsquarer vdd vss xi vbn vbp clk xo_squarer\n.ends hooxal\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    names, text = describing.split_top()
+    assert names == ["xbias", "xcore", "xsquarer"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt hooxal_split vdd_xbias vdd_xcore vdd_xsquarer vss xi xo clk"
+    assert lines[2] == "xcore vdd_xcore vss xi xo vbn vbcore xo_core"
+
+
+def test_split_top_refuses_an_instance_off_vdd(tmp_path, monkeypatch):
+    (tmp_path / "top").mkdir()
+    (tmp_path / "top" / "hooxal.spice").write_text(
+        ".subckt hooxal vdd vss xi xo clk\nxbias vss vdd vbn vbp xo_bias\n.ends hooxal\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        describing.split_top()
