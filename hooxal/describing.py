@@ -475,6 +475,7 @@ def supply_by_block(setup, code, vbcore):
     ports = " ".join(f"vdd_{name}" for name in names)
     deck = setup.preamble("* supply current by block at the equilibrium core bias") + f"""
 {top}
+{supplies}
 {trim_sources(code)}
 Xdut {ports} 0 xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk hooxal_split
 Cclk clk 0 50f
