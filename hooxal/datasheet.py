@@ -49,7 +49,7 @@ def code_series(values, rows, corner):
     for (row, at, where), value in values.items():
         if row not in rows or at != corner:
             continue
-        match = re.fullmatch(r"(?:code=(\d+))?", where)
+        match = re.fullmatch(r"(?:code=(\d+)(?:\.0*)?)?", where)
         if not match:
             continue
         points[int(match[1]) if match[1] else describing.CODE] = value
@@ -87,7 +87,8 @@ def amplitude_plot(values, output):
     for corner in CORNERS:
         codes, amplitude = code_series(values, ("amplitude", "amplitude_codes"), corner)
         axes.plot(codes, amplitude, "o-", color=COLOURS[corner], label=corner)
-    axes.axhspan(200, 450, color="0.9", zorder=0)
+    for limit in (200, 450):
+        axes.axhline(limit, color="k", linewidth=0.8, linestyle="--")
     axes.set_xlabel("trim code")
     axes.set_ylabel("XI amplitude (mV peak)")
     axes.set_title("XI amplitude at 30 kohm (model)", fontsize=9)

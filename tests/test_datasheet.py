@@ -36,3 +36,10 @@ def test_missing_and_garbled_files_fail(tmp_path):
         datasheet.read_values(garbled)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_curves(tmp_path, "tt")
+
+
+def test_codes_written_as_decimals():
+    values = datasheet.read_values(CASES / "values.csv")
+    codes, rneg = datasheet.code_series(values, ("negative_resistance",), "tt")
+    assert list(codes) == [0, 8]
+    assert np.allclose(rneg, [607.05, 561.41])
