@@ -33,16 +33,19 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - The off bottom plate is held near vdd by a pfet of about 10 pA, disabled while the branch
        is on, which is about 4 Gohm at fast_hot. The switch junction stays reverse-biased by at
        least 1.17 V at 450 mV peak.
-     - ``benches/bank_ac.sp`` (C and G per code); the rows ``trim_range`` and ``trim_step`` wait
-       for the model bench (``model-bench`` in the pending list).
+     - ``benches/bank_ac.sp`` and the project row ``bank_loss`` (at most 5 nS); the model bench
+       takes both pins' C and G at all 64 codes and judges ``trim_range`` and ``trim_step`` (94 to
+       99 ppm, 2.46 to 2.48 ppm over the corners).
    * - 3
      - The production procedure misses 2 ppm when its second correction uses the typical pulling
        model: about 1% of 1000 crystals fall outside.
      - high
-     - Not built yet. The procedure must rescale C1 from the slope between its two readings
-       before rounding to the nearest code, and its unit test must use the crystal at -14.5 ppm
-       with C1 +19% and C0 -20%.
-     - ``production-procedure`` in the pending list; rows ``residual_low`` and ``residual_high``.
+     - The procedure (``hooxal/production.py``) rescales C1 from the slope between its two
+       readings before rounding to the nearest code, and its readings carry the counter's
+       quantisation.
+     - ``tests/test_production.py`` with the crystal at -14.5 ppm, C1 +19% and C0 -20% (ends at
+       +1.0 ppm); ``residual_low`` and ``residual_high`` over 1000 crystals at every corner (-1.34
+       to +1.20 ppm).
    * - 4
      - The Pierce formula without the (gm C3)^2 term reads 9 to 17% high, which alone breaks
        the 15% agreement row.
@@ -50,7 +53,8 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - The osc bench uses the full two-node admittance of the whole netlist, taken by AC at
        start-up bias, and replaces only the real part of y21 by the large-signal transconductance.
      - ``tests/test_admittance.py`` checks the admittance against the closed form with the
-       (gm C3)^2 term; ``model_agreement`` waits for the model bench.
+       (gm C3)^2 term; ``model_agreement`` holds the equations' Rneg against the AC of the
+       extracted macro at codes 0 and 63 (+2.5% at worst).
    * - 5
      - A transient started at the operating point cannot settle in 300 cycles, because the
        envelope time constant is about 0.5 s.
@@ -69,7 +73,7 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - the regulator's open-loop bench of the describing function, shared by the model bench and
        osc, which drives XI's pad with a sine at the pad's operating-point DC (the gate's falling
        DC lives behind the MIM, where the detector does not look); ``amplitude_loop_stability``
-       waits for the loop's linearisation in the model bench.
+       from the loop's linearisation in the model bench (92 to 94 degrees).
    * - 7
      - With the crystal's temperature coefficient in the transistor benches, the crystal alone
        is -56 to -88 ppm at 70 C and the function row fails for a reason outside the circuit.
@@ -83,7 +87,8 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - medium
      - The core starts at eight times the reference current (about 200 nA), which the regulator
        removes.
-     - ``rneg`` and osc's ``startup_rneg_kohm``; ``startup_time`` waits for the model bench.
+     - ``rneg`` and osc's ``startup_rneg_kohm``; ``startup_time`` integrates the describing
+       function from the thermal floor in the model bench (746 ms at tt).
    * - 9
      - A code change while running steps XI and XO by 0.4 to 0.6 V, M1 cuts off and the squarer
        loses edges.
@@ -148,7 +153,7 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - The trim's largest step is about 2.5 ppm at code 0 against the 3 ppm limit, and rounding
        alone then uses about 1.3 ppm of the 2 ppm residual.
      - medium
-     - The step is to be held where the pulling slope is steepest, and the production procedure's
-       own error kept small.
-     - ``trim_step``, ``residual_low`` and ``residual_high``, which stay in ``signoff/pending``
-       until the pulling model and the production procedure are built.
+     - The bank's unit stays at 92 fF, which gives 2.48 ppm at code 0, where the pulling slope is
+       steepest, and the procedure's own error is kept to the counter's 0.01 ppm and the rescale
+       of C1.
+     - ``trim_step`` and the residual rows at every corner, in the model bench.

@@ -298,8 +298,10 @@ true loads scaled from them. With the true loads equal to the tester's, the resi
 at up to +7.43 ppm, because the smaller load cannot pull them down to 32768 Hz. With them 20%
 above, 54 crystals between -19.9 and -15.7 ppm ended at code 0 at down to -7.79 ppm. The crystals
 within reach stayed inside -0.78 to +0.82 ppm and -1.21 to +1.27 ppm, so the procedure is not
-the cause. Whether the residual rows hold depends on the load range that the bank AC gives at
-typical, which the model bench is to run, and nothing is mended here.
+the cause. The model bench's AC of the pins then gave loads within about 10% of typical at
+every corner (CL 4.25 to 8.15 pF at tt, 4.68 to 9.14 pF at slow_cold, 3.85 to 7.23 pF at
+fast_hot), and with the tester's table typed from tt the residuals stay inside -1.34 to +1.20 ppm
+at the three corners (``make datasheet``, model).
 
 Poly resistor bodies silent in .noise
 -------------------------------------
@@ -328,6 +330,24 @@ A test tolerance that passed a factor of 2 pi
 figures in seconds (3e-14 s in the test near the carrier). A test therefore passed with the
 crossing slope written as f0 I in place of w0 I. Every comparison in the jitter tests now sets
 ``abs=0``, and each known answer was checked to fail under that change and under a halved weight.
+
+A power-on transient with no operating point
+--------------------------------------------
+
+The start-up figure's power-on transient ramped the supply from 0 V with the board's ESD diodes
+on both pins. At slow_cold every gmin and source stepping of its first point failed, and the
+transient's own first point stopped on the diode from XI to vss with no solution, at 0 and at
+50 mV of supply alike. Without the diodes the run went through. The ramp now starts at 0.3 V,
+below every threshold, where the operating point solves, and runs through 100 ohm with gear
+integration (no resonator is in this run). XI's pad bias then settles 85 ms after the ramp at tt.
+
+A supply split with no supplies
+-------------------------------
+
+The first deck for the supply current by block gave every block its own vdd pin and wrote the
+sources into a string that never reached the deck. Every block then floated, and the run stopped
+at its check that the reference had started (1.9 pA in the unit mirror). The sources are in the
+deck, and the same run gives 49.7 nA for the reference and 84.7 nA for the core at tt.
 
 Plan figures against simulation
 -------------------------------

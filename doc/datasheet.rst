@@ -1,0 +1,508 @@
+Hooxal datasheet
+================
+
+Hooxal is a 32.768 kHz Pierce crystal oscillator hard macro on SKY130 for a microcontroller's
+real-time clock. One nfet (M1) with a pfet current-source load drives a 6 pF tuning-fork crystal.
+A weak-inversion beta multiplier starts the core at a transconductance set by a resistor ratio,
+and an amplitude regulator then lowers the core's bias until the crystal's loss is just paid. A
+current-starved hysteretic squarer turns the XI sine into a 1.8 V clock. A 6-bit binary
+capacitor bank on each pin sets the load, and a production procedure on the tester picks the
+code that brings the clock to within ±2 ppm at 25 C.
+
+The macro holds no logic. The trim code is a static input from the host's register.
+
+Block diagram
+-------------
+
+::
+
+   vdd ──┬──────────────┬───────────────────┬──────────────────────────┬──────────────┐
+         │ xo_bias      │ xo_amp_reg        │ xo_core                  │ xo_squarer   │
+         │ beta         │ capacitive tap of │ XI ─MIM─► M1 gate        │ AC-coupled,  │
+         │ multiplier,  │ XI, detector,     │ M1 nfet, M2 pfet load    │ replica-     │
+         │ start-up     │ filter            │ XO ─follower─► Rf ─► M1  │ biased,      │
+         │ vbn, vbp ───►│──── vbcore ──────►│ pad bias on XI           │ Schmitt ────►│ clk
+   XI ───┴──────────────┴───────────────────┴────────┬─────────────────┴──────────────┘
+   XO ───────────────────────────────────────────────┤
+                           xo_cap_bank ×1 on XI, ×2 on XO  ◄── trim[5:0]
+   vss ── common to all blocks
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     -
+   * - xi
+     - analog
+     - crystal terminal, AC-coupled to M1's gate, DC biased inside the macro
+   * - xo
+     - analog
+     - crystal terminal, M1's drain
+   * - trim0 to trim5
+     - input
+     - binary load code, static 1.8 V CMOS levels, trim0 the least significant bit
+   * - clk
+     - output
+     - 32.768 kHz rail-to-rail clock into at most 50 fF
+
+SPICE port order: ``vdd vss xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 70 C
+   * - Crystal
+     - 6.0 pF load, C1 3.0 fF, C0 1.8 pF, ESR at most 30 kohm (27 kohm typical), ±20 ppm at 25 C
+       (ACT, "3 x 8 Series 3.0 x 8.0mm Watch crystal", Parameters Specification table)
+   * - Board
+     - 2.0 pF from each pin to vss, 0.3 pF between the pins, a pad ESD diode of 100 um² from each
+       pin to vss and to vdd
+   * - clk load
+     - at most 50 fF
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and
+fast_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The transistor benches use the
+crystal at its 25 C values, so a corner's frequency error is the circuit's alone.
+
+Electrical characteristics
+--------------------------
+
+Mid code (32) and the worst-case ESR of 30 kohm unless stated. "Extracted" means the reference,
+the core and the regulator from their layouts with the banks and the squarer as schematics.
+Figures marked S come from the sign-off run of ``make check`` (``signoff run
+signoff/hooxal.toml``); figures marked D come from ``make datasheet``, which runs the model
+bench at the three corners and the rneg bench at nine codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Run, source
+   * - Supply current, steady oscillation
+     - 0.305 uA
+     - 0.243 uA
+     - 0.414 uA
+     - ≤ 1.0 uA at tt
+     - S, osc transient, extracted
+   * - Clock frequency error, nominal crystal
+     - -8.7 ppm
+     - -19.8 ppm
+     - +9.2 ppm
+     - ±50 ppm
+     - S, osc transient, extracted
+   * - Clock frequency error from the pulling model
+     - -5.8 ppm
+     - -21.0 ppm
+     - +11.1 ppm
+     -
+     - D, model
+   * - Clock duty cycle
+     - 50.0%
+     - 50.6%
+     - 49.2%
+     - 40 to 60%
+     - S, osc transient, extracted
+   * - clk rise / fall time, 10 to 90%, 200 mV at XI
+     - 4.8 / 4.2 ns
+     - 6.0 / 5.3 ns
+     - 4.1 / 3.9 ns
+     -
+     - S, squarer, schematic
+   * - XI amplitude, code 0 / 32 / 63
+     - 328 / 314 / 296 mV
+     - 280 / 262 / 240 mV
+     - 402 / 391 / 378 mV
+     - 200 to 450 mV
+     - D, model
+   * - XI amplitude, code 0, 20 kohm crystal
+     -
+     -
+     - 408 mV
+     - 200 to 450 mV
+     - D, model
+   * - XI amplitude, typical ESR of 27 kohm
+     - 318 mV
+     - 267 mV
+     - 394 mV
+     -
+     - D, model
+   * - XI amplitude in the transient
+     - 314 mV
+     - 262 mV
+     - 390 mV
+     -
+     - S, osc transient, extracted
+   * - Negative resistance at start-up, code 0 / 63
+     - 607 / 283 kohm
+     - 497 / 194 kohm
+     - 670 / 411 kohm
+     - ≥ 90 kohm
+     - S, rneg AC, extracted
+   * - Trim range, code 0 to 63
+     - 97.0 ppm
+     - 94.3 ppm
+     - 99.2 ppm
+     - ≥ 80 ppm
+     - D, model from bank AC
+   * - Largest trim step (codes 0 to 1)
+     - 2.48 ppm
+     - 2.46 ppm
+     - 2.48 ppm
+     - ≤ 3 ppm
+     - D, model from bank AC
+   * - Residual after trim, 1000 crystals at 25 C
+     - -1.00 to +1.20 ppm
+     - -1.34 to +1.13 ppm
+     - -0.88 to +0.92 ppm
+     - ±2 ppm
+     - D, model
+   * - Start-up time to 90%, typical ESR
+     - 746 ms
+     - 1044 ms
+     - 542 ms
+     - ≤ 1 s at tt (stretch)
+     - D, model
+   * - First clean clock edges after power-on
+     - 496 ms
+     - 702 ms
+     - 382 ms
+     -
+     - D, model
+   * - Amplitude loop phase margin
+     - 93.6°
+     - 91.9°
+     - 92.2°
+     - ≥ 45°
+     - D, model
+   * - Model negative resistance against the AC, worst of codes 0 and 63
+     - +0.9%
+     - +0.4%
+     - +2.5%
+     - ±15%
+     - D, model against extracted
+   * - Period jitter, an estimate from .noise
+     - 5.5 ns rms
+     - 4.9 ns rms
+     - 5.1 ns rms
+     -
+     - D, model, extracted
+   * - Reference settling after a 10 us supply ramp
+     - 3.2 us
+     - 7.3 us
+     - 2.4 us
+     - ≤ 1 ms
+     - S, refstart, extracted
+
+Under mismatch, twelve fixed seeds give an XI amplitude of 311 to 326 mV at tt and mid code and
+237 to 255 mV at slow_cold and code 63, and a squarer duty of 48.3 to 51.3% at 200 mV (S).
+
+.. image:: plots/amplitude.png
+
+.. image:: plots/rneg.png
+
+Supply current by block
+-----------------------
+
+The reference, the core and the banks are taken at DC with vbcore held at its value in
+oscillation, since M2 sets M1's mean current. The regulator's share is the open-loop current of
+the reference, core and regulator with XI driven at the equilibrium amplitude, less the other
+two. The squarer's is the squarer bench's with a 200 mV sine (D, model; squarer S, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - slow_cold
+     - fast_hot
+   * - xo_bias
+     - 49.7 nA
+     - 38.3 nA
+     - 69.7 nA
+   * - xo_core
+     - 84.7 nA
+     - 81.2 nA
+     - 93.3 nA
+   * - xo_amp_reg
+     - 84.7 nA
+     - 59.7 nA
+     - 124 nA
+   * - xo_cap_bank, three
+     - 3.8 nA
+     - 3.0 nA
+     - 5.0 nA
+   * - xo_squarer
+     - 82.2 nA
+     - 76.4 nA
+     - 97.9 nA
+   * - Sum
+     - 305 nA
+     - 259 nA
+     - 390 nA
+   * - Whole macro, osc transient
+     - 305 nA
+     - 243 nA
+     - 414 nA
+
+Trim
+----
+
+The bank on XI has 43 fixed MIM units and six binary branches of 2^k units of 92 fF, and XO
+carries two such banks, so the XO step is twice the XI step. The frequency follows the pulling
+model
+
+   f = fs (1 + C1 / (2 (C0 + CL))),   CL = C_XI C_XO / (C_XI + C_XO) + C_between
+
+where C_XI and C_XO are each pin's total to vss (banks, board, pad and core) and C_between the
+capacitance between the pins. The model bench takes the pins' admittance at all 64 codes by AC
+of the whole macro in one deck, with the switches driven as in the macro and the core switched
+off, and adds the core's own capacitance at its start-up bias from the mid-code operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (D, model)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - C_XI, code 0 / 63
+     - 6.45 / 12.26 pF
+     - 7.09 / 13.75 pF
+     - 5.88 / 10.90 pF
+   * - C_XO, code 0 / 63
+     - 10.18 / 21.79 pF
+     - 11.44 / 24.75 pF
+     - 8.95 / 18.98 pF
+   * - CL, code 0 / 32 / 63
+     - 4.25 / 6.24 / 8.15 pF
+     - 4.68 / 6.96 / 9.14 pF
+     - 3.85 / 5.58 / 7.23 pF
+   * - Reach from mid code, code 0 / 63
+     - +61.2 / -35.8 ppm
+     - +60.1 / -34.2 ppm
+     - +62.0 / -37.2 ppm
+   * - Pin conductance over the codes, XI / XO
+     - 6.2 to 7.7 / 1.5 to 4.5 nS
+     - 5.8 to 7.6 / 1.3 to 4.9 nS
+     - 9.4 to 11.2 / 1.9 to 5.4 nS
+
+The pulling slope is steepest at code 0, where the step is largest. Each bank's switch gate is
+driven by a current-starved inverter with edges of 2 to 7.5 us, so a code change moves the pins
+slowly.
+
+.. image:: plots/trim.png
+
+Production procedure
+--------------------
+
+``hooxal/production.py`` is the tester's procedure at 25 C:
+
+1. Read the clock at mid code.
+2. Pick the code that the pulling model puts nearest 32768 Hz, with the tester's own table of
+   typical pin capacitances and the crystal's typical C1 and C0.
+3. Set it, wait the settle time, and read again.
+4. Rescale C1 by the ratio of the measured change between the two readings to the model's change
+   between the same codes.
+5. Set the code nearest 32768 Hz on the rescaled curve, anchored on the readings.
+
+The tester reads with a reciprocal counter over a gate of 1 s against a 100 MHz reference, so
+each reading carries up to 0.01 ppm of quantisation, which the model includes. A reading that is
+missing, not finite or more than 1000 ppm from 32768 Hz stops the procedure. The tester's table
+holds C_XI and C_XO linear in the code between their values at codes 0 and 63 at tt (above),
+and the same table serves every corner.
+
+The residual rows sample 1000 crystals with seed 1: tolerance uniform in ±20 ppm, C1 and C0
+uniform within ±20% of typical and the ESR uniform from 20 to 30 kohm. The crystal's datasheet
+gives typical values only, so these spreads are assumptions. Each part has the corner's own loads
+and is trimmed with the tester's table. The crystal at -14.5 ppm with C1 +19% and C0 -20% reads
+-28.6 ppm at mid code on the plan's typical loads, goes to code 14 and ends at code 17 at
++1.0 ppm, where a second correction from the typical model alone would end at -3.4 ppm.
+
+.. image:: plots/residual.png
+
+Start-up
+--------
+
+The envelope grows as dA/dt = A (Rneg(A) - ESR) / (2 L1), with Rneg(A) the describing function
+of the core under the regulator and the typical ESR of 27 kohm. The model integrates it from the
+thermal floor (kT in the motional arm, 0.38 uV at XI at tt) to 90% of the final amplitude, and
+adds the power-on delay from a transient of the macro with a 10 us supply ramp: the time until
+XI, XO, M1's gate and vbcore stay within 1% of their operating point. XI's pad bias is the last,
+at 85 ms at tt. The first clean clock edges come when the envelope reaches the amplitude from
+which every clock period has its duty inside 40 to 60%, found with a slowly growing sine on XI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (D, model)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Negative resistance at zero amplitude, mid code
+     - 416 kohm
+     - 299 kohm
+     - 561 kohm
+   * - Power-on delay (XI's pad bias)
+     - 85 ms
+     - 82 ms
+     - 59 ms
+   * - Envelope, floor to 90%
+     - 661 ms
+     - 962 ms
+     - 484 ms
+   * - Start-up time
+     - 746 ms
+     - 1044 ms
+     - 542 ms
+   * - XI amplitude for a clean clock
+     - 9.5 mV
+     - 14.6 mV
+     - 23.8 mV
+   * - First clean clock edges
+     - 496 ms
+     - 702 ms
+     - 382 ms
+
+The stretch row holds the start-up time at tt only. At slow_cold the reference and the core's
+start-up bias are lowest, so the whole start-up takes 40% longer.
+
+.. image:: plots/startup.png
+
+Amplitude regulation
+--------------------
+
+Linearised at its equilibrium, the amplitude loop is L(s) = K H_f(s) T(s) / (s + p). The
+envelope pole p = -(A0 / 2 L1) dRneg/dA at fixed vbcore, and the gain K = -(A0 / 2 L1)
+(dRneg/dvbcore) k_r, come from the core's open-loop bench. k_r and the filter's time constant
+come from a step of XI's amplitude by 3% on the regulator's bench, with vbcore free on the
+core-bias diode, and T(s), the gate DC's response to vbcore, from an AC run at the equilibrium
+bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (D, model)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dRneg/dA at fixed vbcore
+     - -87.6 kohm/V
+     - -48.0 kohm/V
+     - -74.6 kohm/V
+   * - dRneg/dvbcore
+     - -499 kohm/V
+     - -530 kohm/V
+     - -505 kohm/V
+   * - k_r
+     - 1.98 V/V
+     - 1.41 V/V
+     - 2.60 V/V
+   * - Filter time constant
+     - 1.34 ms
+     - 2.50 ms
+     - 0.57 ms
+   * - Crossover
+     - 19.6 rad/s
+     - 12.4 rad/s
+     - 32.5 rad/s
+   * - Phase margin
+     - 93.6°
+     - 91.9°
+     - 92.2°
+
+The envelope pole sits a decade below the crossover and every other pole two decades above it,
+so the loop behaves as a single integrator.
+
+Jitter
+------
+
+The period jitter is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices are silent in transient. The core's noise at its steady bias reaches the crystal's
+arm and turns into phase through the resonator's selectivity. The squarer's input-referred noise
+at its trip point and the macro's noise on XI are divided by XI's slew rate at the crossing. The
+parts add in power (D, model, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, ps rms (estimate)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Core through the crystal
+     - 0.44
+     - 0.36
+     - 0.57
+   * - Crystal's ESR
+     - 0.05
+     - 0.05
+     - 0.04
+   * - Macro noise on XI at the squarer
+     - 1442
+     - 1058
+     - 1701
+   * - Squarer's first stage
+     - 5256
+     - 4834
+     - 4795
+   * - Total
+     - 5450
+     - 4949
+     - 5087
+
+Layout
+------
+
+The reference, the core and the regulator are drawn, each from a Magic Tcl script, and pass the
+kit's DRC and LVS (``signoff run signoff/core.toml``). The banks and the squarer stay schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - xo_bias
+     - 34.2 x 41.5 um
+     - 1419 um²
+   * - xo_core
+     - 59.3 x 39.6 um
+     - 2348 um²
+   * - xo_amp_reg
+     - 65.0 x 44.7 um
+     - 2903 um²
+
+.. image:: plots/layout.png
+
+Model agreement
+---------------
+
+The model's negative resistance at start-up bias comes from the full two-node admittance: each
+pin's capacitance and conductance from the pins' AC with the core off, C0 and the capacitance
+between the pins, and M1's gm and the core's output conductance from the open-loop bench of the
+reference, core and regulator (at tt 5.37 uS and 48.9 nS). Against the AC of the whole extracted
+macro at start-up bias it reads 612 against 607 kohm at code 0 and 283 against 283 kohm at code 63
+at tt, and the worst error over the corners is +2.5%, at fast_hot and code 0 (D).

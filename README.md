@@ -51,6 +51,14 @@ every row that is not met yet and every part that is not built.
 | XI minimum | 351 mV | 210 mV | 484 mV | ≥ 100 mV (a project row) | osc transient, extracted |
 | XO minimum | 681 mV | 832 mV | 472 mV | | osc transient, extracted |
 | XO and follower minima at code 0, 20 kohm | | | 381 mV, 327 mV | ≥ 100 mV, ≥ 50 mV (project rows) | osc transient, extracted |
+| Trim range, code 0 to 63 | 97.0 ppm | 94.3 ppm | 99.2 ppm | ≥ 80 ppm | model bench, bank AC of the extracted macro |
+| Largest trim step | 2.48 ppm | 2.46 ppm | 2.48 ppm | ≤ 3 ppm | model bench, bank AC of the extracted macro |
+| Residual after the production trim, 1000 crystals | -1.00 to +1.20 ppm | -1.34 to +1.13 ppm | -0.88 to +0.92 ppm | ±2 ppm | model bench |
+| Start-up to 90% with the typical ESR | 746 ms | 1044 ms | 542 ms | ≤ 1 s at tt (stretch) | model bench, extracted |
+| First clean clock edges | 496 ms | 702 ms | 382 ms | | model bench, extracted |
+| Amplitude loop phase margin | 93.6° | 91.9° | 92.2° | ≥ 45° | model bench, extracted |
+| Model Rneg against the AC, worst of codes 0 and 63 | +0.9% | +0.4% | +2.5% | ±15% | model bench against the extracted macro |
+| Period jitter, an estimate from .noise | 5.5 ns rms | 4.9 ns rms | 5.1 ns rms | | model bench, extracted |
 | Negative resistance at start-up, code 0 / 63 | 607 / 283 kohm | 497 / 194 kohm | 670 / 411 kohm | ≥ 90 kohm | rneg AC, extracted |
 | M1 start-up current, mid code | 243 nA | 180 nA | 345 nA | 150 to 400 nA (sizing bound) | sizing script at the present sizes, schematic |
 | Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, extracted |
@@ -63,8 +71,10 @@ every row that is not met yet and every part that is not built.
 | 32 kHz ripple the squarer puts on vbn or vbp | 0.11 uV | 0.09 uV | 0.16 uV | ≤ 10 uV (a project row) | squarer kick, schematic |
 
 These figures come from `signoff sim` runs of the benches named, on the sources as committed:
-osc, rneg, refstart, bank and the squarer benches in one run, the model bench's nominal and
-mismatch rows in another. The amplitude is the describing function's (`hooxal/model.py`), solved
+osc, rneg, refstart, bank and the squarer benches in one run, the model bench's mismatch rows in
+another, and the model bench's nominal rows in `make datasheet`. `doc/datasheet.rst` is the
+reference manual, with the supply current by block, the trim, the production procedure, start-up,
+the amplitude loop, the jitter estimate and the layout, and its plots in `doc/plots/`. The amplitude is the describing function's (`hooxal/model.py`), solved
 at the worst-case ESR of 30 kohm. osc starts its whole-circuit transient at the same equilibrium
 with the crystal's nominal motional values and that ESR, and its transient amplitude agrees with
 the describing function to 1 mV. The envelope's growth from the start-up operating point at tt
@@ -170,9 +180,16 @@ SPICE port order: `vdd vss xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk`.
 main job, the osc bench at typical, which prints its figures. `make check` builds the netlists and
 the layouts, runs the unit tests (`python3 -m pytest -q tests`) and `signoff run` on every
 configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what they need and
-runs `make check`. Three targets run outside CI and their results are recorded: `make size` (the
-corner sizing, `hooxal/sizing_result.txt`), `make crossings` (`doc/crossings.rst`) and
-`make growth` (the envelope's growth against the AC negative resistance, above).
+runs `make check`. These targets run outside CI and their results are recorded: `make size` (the
+corner sizing, `hooxal/sizing_result.txt`), `make crossings` (`doc/crossings.rst`),
+`make growth` (the envelope's growth against the AC negative resistance, above) and
+`make datasheet` (the model bench at the three corners and the rneg bench at nine codes, then the
+plots in `doc/plots/`; the layout picture needs `PYTHON_EXE` set to a Python with the klayout
+module).
+
+The macro holds no logic, because the trim code is a static input from the host's register and
+the production procedure runs on the tester, so there is no logic bench, no Icarus reset test and
+no OpenROAD flow.
 
 ## Corner sizing
 
