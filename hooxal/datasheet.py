@@ -82,32 +82,28 @@ def save(fig, path):
     plt.close(fig)
 
 
-def amplitude_plot(values, output):
+def code_plot(values, rows, ylabel, title, limits, output):
     fig, axes = figure()
     for corner in CORNERS:
-        codes, amplitude = code_series(values, ("amplitude", "amplitude_codes"), corner)
-        axes.plot(codes, amplitude, "o-", color=COLOURS[corner], label=corner)
-    for limit in (200, 450):
+        codes, series = code_series(values, rows, corner)
+        axes.plot(codes, series, "o-", color=COLOURS[corner], label=corner)
+    for limit in limits:
         axes.axhline(limit, color="k", linewidth=0.8, linestyle="--")
     axes.set_xlabel("trim code")
-    axes.set_ylabel("XI amplitude (mV peak)")
-    axes.set_title("XI amplitude at 30 kohm (model)", fontsize=9)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8)
-    save(fig, output / "amplitude.png")
+    save(fig, output)
+
+
+def amplitude_plot(values, output):
+    code_plot(values, ("amplitude", "amplitude_codes"), "XI amplitude (mV peak)", "XI amplitude at 30 kohm (model)",
+              (200, 450), output / "amplitude.png")
 
 
 def rneg_plot(values, output):
-    fig, axes = figure()
-    for corner in CORNERS:
-        codes, rneg = code_series(values, ("negative_resistance",), corner)
-        axes.plot(codes, rneg, "o-", color=COLOURS[corner], label=corner)
-    axes.axhline(90, color="k", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("negative resistance (kohm)")
-    axes.set_title("Start-up negative resistance (extracted core, AC)", fontsize=9)
-    axes.set_ylim(bottom=0)
-    axes.legend(fontsize=8)
-    save(fig, output / "rneg.png")
+    code_plot(values, ("negative_resistance",), "negative resistance (kohm)",
+              "Start-up negative resistance (extracted core, AC)", (90,), output / "rneg.png")
 
 
 def trim_plot(curves, output):

@@ -28,6 +28,22 @@ CORE_STOP = 5e-3
 REGULATOR_NODES = ["xreg.vpm", "xreg.dg"]
 
 
+# a unit mirror on vbn, and the check that an operating point found the started reference
+REFERENCE_PROBE = """Vprobe vdd probe 0
+XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
+REFERENCE_CHECK = """op
+let iref_na = i(Vprobe)*1e9
+if iref_na lt 5
+  echo "Error: the reference has not started, iref_na = $&iref_na"
+end"""
+
+# AC drives on XI and XO, through capacitors that leave their DC alone
+PIN_DRIVES = """Vs1 g1 0 dc 0 ac 1
+Cbig1 g1 xi 1
+Vs2 g2 0 dc 0 ac 0
+Cbig2 g2 xo 1"""
+
+
 def trim_sources(code):
     lines = []
     for bit in range(6):
@@ -51,6 +67,14 @@ def whole_circuit(code, top="hooxal"):
 OPEN_LOOP_BLOCKS = ("xbias", "xcore", "xreg")
 
 
+def top_instances():
+    """The .subckt line of the top and its instance lines, in order."""
+    lines = (spice.ROOT / "top" / "hooxal.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt hooxal "))
+    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
+    return lines[start], [line for line in lines[start + 1:end] if line[:1].lower() == "x"]
+
+
 def open_loop_top():
     """The reference, core and regulator of the top, as hooxal_open, for the open-loop transients.
 
@@ -58,15 +82,11 @@ def open_loop_top():
     squarer's clock edges most of all. The three blocks are the first instances of the top, so each
     of their devices takes the same mismatch draw as in the whole macro.
     """
-    lines = (spice.ROOT / "top" / "hooxal.spice").read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt hooxal "))
-    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
-    instances = [line for line in lines[start + 1:end] if line[:1].lower() == "x"]
+    header, instances = top_instances()
     names = tuple(line.split()[0].lower() for line in instances[:len(OPEN_LOOP_BLOCKS)])
     if names != OPEN_LOOP_BLOCKS:
         raise spice.SimulationError(f"the top does not start with {', '.join(OPEN_LOOP_BLOCKS)}")
-    header = lines[start].split(None, 2)
-    return "\n".join([f".subckt hooxal_open {header[2]}"] + instances[:len(OPEN_LOOP_BLOCKS)] + [".ends hooxal_open"])
+    return "\n".join([f".subckt hooxal_open {header.split(None, 2)[2]}"] + instances[:len(OPEN_LOOP_BLOCKS)] + [".ends hooxal_open"])
 
 
 def node_name(node):
@@ -88,19 +108,11 @@ def operating_point(setup, code, core_off=False, open_loop=False):
     deck = setup.preamble("* operating point and two-port admittance") + f"""
 {circuit}
 {hold}
-Vprobe vdd probe 0
-XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vs1 g1 0 dc 0 ac 1
-Cbig1 g1 xi 1
-Vs2 g2 0 dc 0 ac 0
-Cbig2 g2 xo 1
+{REFERENCE_PROBE}
+{PIN_DRIVES}
 .control
-op
-let iref_na = i(Vprobe)*1e9
+{REFERENCE_CHECK}
 let idd_na = -i(Vdd)*1e9
-if iref_na lt 5
-  echo "Error: the reference has not started, iref_na = $&iref_na"
-end
 let xi_dc = v(xi)
 let xo_dc = v(xo)
 let xg_dc = v(xdut.xcore.xg)
@@ -451,14 +463,12 @@ def solve(setup, code, esr):
 
 def split_top():
     """The top as hooxal_split, each instance on a supply of its own (vdd_NAME), in the top's order."""
-    lines = (spice.ROOT / "top" / "hooxal.spice").read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt hooxal "))
-    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
-    instances = [line.split() for line in lines[start + 1:end] if line[:1].lower() == "x"]
+    header, lines = top_instances()
+    instances = [line.split() for line in lines]
     if any(words[1] != "vdd" for words in instances):
         raise spice.SimulationError("an instance of the top does not take vdd as its first port")
     names = [words[0].lower() for words in instances]
-    ports = lines[start].split()[3:]
+    ports = header.split()[3:]
     body = [" ".join([words[0], f"vdd_{words[0].lower()}"] + words[2:]) for words in instances]
     header = ".subckt hooxal_split " + " ".join([f"vdd_{name}" for name in names] + ports)
     return names, "\n".join([header] + body + [".ends hooxal_split"])
@@ -483,14 +493,9 @@ Vdd vdd 0 {{vdd}}
 Xboard xi xo vdd 0 board
 Xc0 xo xi crystal_static
 Vhold xdut.vbcore 0 {vbcore:.6g}
-Vprobe vdd probe 0
-XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{REFERENCE_PROBE}
 .control
-op
-let iref_na = i(Vprobe)*1e9
-if iref_na lt 5
-  echo "Error: the reference has not started, iref_na = $&iref_na"
-end
+{REFERENCE_CHECK}
 """ + "\n".join(f"let {name}_na = -i(V{name})*1e9\nprint {name}_na" for name in names) + """
 .endc
 """

@@ -145,14 +145,9 @@ def gate_response(setup, code, vbcore):
 {describing.whole_circuit(code)}
 Xc0 xo xi crystal_static
 Vhold xdut.vbcore 0 dc {vbcore:.6g} ac 1
-Vprobe vdd probe 0
-XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{describing.REFERENCE_PROBE}
 .control
-op
-let iref_na = i(Vprobe)*1e9
-if iref_na lt 5
-  echo "Error: the reference has not started, iref_na = $&iref_na"
-end
+{describing.REFERENCE_CHECK}
 ac dec 20 {low} {high}
 let gate_re = real(v(xdut.xcore.xg))
 let gate_im = imag(v(xdut.xcore.xg))

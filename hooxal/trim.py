@@ -51,12 +51,8 @@ def deck(setup):
     return setup.preamble("* pin admittance at every trim code, core off") + f"""
 {describing.whole_circuit(0)}
 Voff xdut.vbcore 0 {{vdd}}
-Vprobe vdd probe 0
-XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vs1 g1 0 dc 0 ac 1
-Cbig1 g1 xi 1
-Vs2 g2 0 dc 0 ac 0
-Cbig2 g2 xo 1
+{describing.REFERENCE_PROBE}
+{describing.PIN_DRIVES}
 .control
 {blocks}
 let swept = {CODES}
