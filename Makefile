@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all install netlists layout osc size crossings growth test check clean
+.PHONY: all install netlists layout osc size crossings growth codestep loopstep test check clean
 
 all: install osc
 
@@ -64,6 +64,15 @@ crossings: install netlists layout
 # envelope growth from the start-up operating point against rneg's AC, outside CI
 growth: install netlists layout
 	signoff sim outside/growth.toml growth --corner tt --samples 0 --out build/growth
+
+# trim code changes from the equilibrium at fast_hot, outside CI
+codestep: install netlists layout
+	signoff sim outside/codestep.toml codestep --corner fast_hot --at code=32 --at new_code=24 --samples 0 --out build/codestep/32_24
+	signoff sim outside/codestep.toml codestep --corner fast_hot --at code=31 --at new_code=32 --samples 0 --out build/codestep/31_32
+
+# the amplitude loop's response to a step of the ESR at tt, outside CI; it runs for an hour or more
+loopstep: install netlists layout
+	signoff sim outside/loopstep.toml loopstep --corner tt --samples 0 --out build/loopstep
 
 test: install
 	python3 -m pytest -q tests
