@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 PACKAGES := numpy scipy matplotlib pytest
 PYTHON_EXE ?= python3
 
-.PHONY: all install netlists layout osc size crossings growth datasheet test check clean
+.PHONY: all install netlists layout osc size crossings growth codestep loopstep datasheet test check clean
 
 all: install osc
 
@@ -75,6 +75,15 @@ datasheet: install netlists layout
 	signoff sim signoff/hooxal.toml rneg --at code=$(RNEG_CODES) --samples 0 -j 8 --out build/datasheet/rneg > build/datasheet/rneg.log 2>&1
 	python3 -m hooxal.datasheet build/datasheet doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout doc/plots/layout.png
+
+# trim code changes from the equilibrium at fast_hot, outside CI
+codestep: install netlists layout
+	signoff sim outside/codestep.toml codestep --corner fast_hot --at code=32 --at new_code=24 --samples 0 --out build/codestep/32_24
+	signoff sim outside/codestep.toml codestep --corner fast_hot --at code=31 --at new_code=32 --samples 0 --out build/codestep/31_32
+
+# the amplitude loop's response to a step of the ESR at tt, outside CI; it runs for an hour or more
+loopstep: install netlists layout
+	signoff sim outside/loopstep.toml loopstep --corner tt --samples 0 --out build/loopstep
 
 test: install
 	python3 -m pytest -q tests
