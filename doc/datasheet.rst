@@ -323,7 +323,7 @@ Production procedure
 1. Read the clock at mid code.
 2. Pick the code that the pulling model puts nearest 32768 Hz, with the tester's own table of
    typical pin capacitances and the crystal's typical C1 and C0.
-3. Set it, wait the settle time, and read again.
+3. Set it, wait 60 ms for the pins' DC to settle (below), and read again.
 4. Rescale C1 by the ratio of the measured change between the two readings to the model's change
    between the same codes.
 5. Set the code nearest 32768 Hz on the rescaled curve, anchored on the readings.
@@ -342,6 +342,49 @@ and is trimmed with the tester's table. The crystal at -14.5 ppm with C1 +19% an
 +1.0 ppm, where a second correction from the typical model alone would end at -3.4 ppm.
 
 .. image:: plots/residual.png
+
+Code changes
+------------
+
+A code change while the macro runs moves the switched bottom plates and steps the pins' DC, which
+then recovers through the pad bias and Rf. ``make codestep`` starts the whole circuit at its
+describing-function equilibrium, changes the code after 300 cycles through a 5 ns edge at the
+trim inputs and runs 2000 more cycles at 100 points a cycle. It gives the time until the cycle
+means of XI and XO stay within 1% of their final values and every clock period's duty stays
+inside 40 to 60%, and the clock edges lost against the rate before the change (extracted, about
+20 CPU minutes a run, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - XI / XO step
+     - Settle time
+     - Edges lost
+   * - 32 to 24
+     - fast_hot
+     - -245 / -109 mV
+     - 37.4 ms
+     - -2 (two extra)
+   * - 31 to 32
+     - fast_hot
+     - -331 / -176 mV
+     - 17.4 ms
+     - 1
+   * - 32 to 24
+     - tt
+     - -273 / -155 mV
+     - 44.2 ms
+     - 0
+   * - 31 to 32
+     - tt
+     - -364 / -293 mV
+     - 42.3 ms
+     - 0
+
+The duty stays inside 40 to 60% through every change (at most 0.035 ms outside it). The
+production procedure waits 60 ms after each change before it reads.
 
 Start-up
 --------

@@ -94,8 +94,9 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        loses edges.
      - medium
      - Each switch gate is driven by a current-starved inverter, with edges of 2 to 7.5 us.
-     - ``code-step-bench`` in the pending list (32 to 24 and 31 to 32 at fast_hot, settle time
-       and lost edges).
+     - ``make codestep``, outside CI because a run takes about 20 CPU minutes (32 to 24 and 31 to
+       32 at fast_hot and tt: settled within 44 ms, at most one edge lost); the production
+       procedure waits 60 ms after each change.
    * - 10
      - The pad's ESD diode conducts at XI's trough when hot: at -0.3 V a 100 um2 kit ESD diode
        carries about 60 nA at fast_hot, which would take over the gate bias.

@@ -22,9 +22,9 @@ DC_XO = (21.789e-12 - C_XO0) / 63
 C_BETWEEN = 0.305e-12
 
 # every reading after a code change waits this long, because the change steps XI and XO by up to
-# 0.6 V and the clock loses edges until their DC recovers. The value stands until the code-step
-# bench measures that recovery.
-SETTLE_S = 30e-3
+# 0.36 V and their DC recovers through the pad bias and Rf. The code-step bench (make codestep)
+# settles within 44 ms at tt and 37 ms at fast_hot.
+SETTLE_S = 60e-3
 
 # reciprocal counter, 0.01 ppm
 # the reference is taken as exact, so its own error must be calibrated out well below that

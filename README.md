@@ -182,7 +182,9 @@ the layouts, runs the unit tests (`python3 -m pytest -q tests`) and `signoff run
 configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what they need and
 runs `make check`. These targets run outside CI and their results are recorded: `make size` (the
 corner sizing, `hooxal/sizing_result.txt`), `make crossings` (`doc/crossings.rst`),
-`make growth` (the envelope's growth against the AC negative resistance, above) and
+`make growth` (the envelope's growth against the AC negative resistance, above),
+`make codestep` (trim code changes from the equilibrium, `outside/codestep.toml`),
+`make loopstep` (the amplitude loop's response to a step of the ESR, `outside/loopstep.toml`) and
 `make datasheet` (the model bench at the three corners and the rneg bench at nine codes, then the
 plots in `doc/plots/`; the layout picture needs `PYTHON_EXE` set to a Python with the klayout
 module).
