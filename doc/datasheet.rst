@@ -366,12 +366,12 @@ inside 40 to 60%, and the clock edges lost against the rate before the change (e
      - fast_hot
      - -245 / -109 mV
      - 37.4 ms
-     - -2 (two extra)
+     - 0
    * - 31 to 32
      - fast_hot
      - -331 / -176 mV
      - 17.4 ms
-     - 1
+     - 0
    * - 32 to 24
      - tt
      - -273 / -155 mV
@@ -383,8 +383,11 @@ inside 40 to 60%, and the clock edges lost against the rate before the change (e
      - 42.3 ms
      - 0
 
-The duty stays inside 40 to 60% through every change (at most 0.035 ms outside it). The
-production procedure waits 60 ms after each change before it reads.
+The duty stays inside 40 to 60% through every change (at most 0.035 ms outside it), and each run
+counts 2000 rising edges in the 2000 periods after the change. The two fast_hot runs printed
+-2 and 1 lost edges with the measure as it stood when they ran; their waveforms, counted again
+with the committed measure (``hooxal/steps.py``), give 0. The production procedure waits 60 ms
+after each change before it reads.
 
 Start-up
 --------
