@@ -480,7 +480,19 @@ bias.
      - 92.2°
 
 The envelope pole sits a decade below the crossover and every other pole two decades above it,
-so the loop behaves as a single integrator.
+so the loop behaves as a single integrator, whose closed-loop time constant is about 1 / 19.6 =
+51 ms at tt.
+
+``make loopstep`` cross-checks this once, outside CI, with the whole circuit at tt (extracted):
+started at the equilibrium for 30 kohm, the ESR steps to 27 kohm after 300 cycles, and the XI
+amplitude is followed for 0.3 s at 100 points a cycle beside the same run without the step (168
+CPU minutes for the pair). The difference of the two envelopes rises to 63% of its step in 52 ms,
+as the linearisation predicts, and shows no ringing. It then creeps from 2.3 mV at 64 ms to
+3.4 mV at the end of the run, with about 0.2 mV of ripple, instead of settling with one time
+constant. The bench prints an overshoot of 19.7% against a final level that it extrapolates from
+its last windows, which the ripple and the creep bend, so that overshoot is not established, and
+the bench did not show the response settled within the run. The step in the model, from 314 to
+318 mV, agrees with the run's 3.0 to 3.4 mV.
 
 Jitter
 ------

@@ -73,7 +73,9 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - the regulator's open-loop bench of the describing function, shared by the model bench and
        osc, which drives XI's pad with a sine at the pad's operating-point DC (the gate's falling
        DC lives behind the MIM, where the detector does not look); ``amplitude_loop_stability``
-       from the loop's linearisation in the model bench (92 to 94 degrees).
+       from the loop's linearisation in the model bench (92 to 94 degrees), and ``make loopstep``
+       once at tt (a step of the ESR from 30 to 27 kohm rises to 63% in 52 ms against 51 ms from
+       the linearisation, then creeps; its printed overshoot of 19.7% is not established).
    * - 7
      - With the crystal's temperature coefficient in the transistor benches, the crystal alone
        is -56 to -88 ppm at 70 C and the function row fails for a reason outside the circuit.

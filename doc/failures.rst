@@ -349,6 +349,31 @@ sources into a string that never reached the deck. Every block then floated, and
 at its check that the reference had started (1.9 pA in the unit mirror). The sources are in the
 deck, and the same run gives 49.7 nA for the reference and 84.7 nA for the core at tt.
 
+Clock edges counted from jittering periods
+------------------------------------------
+
+At 100 points a cycle single clock periods in the whole circuit jitter by up to 2% on rising
+edges and 9% on falling edges, because the starved squarer's edges follow where the time steps
+fall on XI. The code-step bench first took the clock's rate from the last ten periods before the
+step, which was 0.05% off, and over the 2000 periods after the step from 32 to 24 at fast_hot it
+counted two edges more than were due. Each polarity's rate and phase now come from a straight-line
+fit of its last 100 edges before the step, and the same waveform then read no edge lost or gained.
+
+Envelope drift at coarse time steps
+-----------------------------------
+
+Started at the describing-function equilibrium at tt, the whole circuit's XI amplitude fell at a
+net resistance of -85 kohm with 30 points a cycle and of -1.7 kohm with 100 over cycles 150 to 300,
+where the osc bench reads -60 ohm with 1000. The step from 30 to 27 kohm that probes the amplitude
+loop would have been swamped. M1's current and the detector's flow in short pulses near XI's peaks,
+which coarse steps integrate poorly, so the transient's own equilibrium moves with the step size,
+while trap itself leaves the resonator undamped. 1000 points a cycle over the loop's few hundred
+milliseconds would cost six to seven CPU hours a run, so the ESR-step bench runs at 100 points and
+runs the same deck without the step beside it. The difference of the two envelopes, added to the
+level before the step, is the loop's response, since the drift is the same in both. In the
+recorded run the run without the step lost 14.9 mV over 0.3 s and wandered by about 3 mV, and
+the difference kept a ripple of about 0.2 mV.
+
 Plan figures against simulation
 -------------------------------
 
@@ -386,8 +411,18 @@ Open weaknesses
 These were found in the block benches and are not mended yet.
 
 - A released bank branch recovers at about 10 pA over its capacitance, about 0.3 s for the MSB,
-  and a code change pulled a weakly held pin from 0.5 V to -0.28 V in the bank's own bench. The
-  code-step bench on the pending list is where both are to be measured against the pad bias.
+  and a code change pulled a weakly held pin from 0.5 V to -0.28 V in the bank's own bench. In the
+  whole circuit at fast_hot (codestep, extracted) XI fell by 245 and 331 mV at the steps from 32
+  to 24 and from 31 to 32 and never below 141 mV, while XO dipped to 107 mV in the step from 31
+  to 32. XI's DC then fell by about 4 mV some 45 ms after the change from 31 to 32, which fits a
+  released branch's holder current ending as its node reaches vdd.
+- The ESR-step bench's envelope difference rises to 63% of its step in 52 ms, as the describing
+  function's slope predicts, but then creeps from 2.3 mV at 64 ms to 3.4 mV at the end of the
+  0.3 s run instead of settling with one time constant, and its ripple of about 0.2 mV is 6% of the
+  step. The final level is extrapolated from the last three 15 ms windows, which the ripple bends,
+  so the run's printed final level (3.0 mV above the start) and overshoot (19.7%) are not
+  established. Whether the tail comes from the 100 points a cycle or from a slow node of the
+  circuit is not known.
 - The bank's off nodes carry about 3 fF each whatever the branch size, which makes the LSB
   step 89.6 fF and the 31 to 32 step 0.12 LSB large at tt (bank AC, schematic).
 - The reference's start-up gate is held high by an off lvt pfet's leakage, between about

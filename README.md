@@ -78,7 +78,11 @@ the amplitude loop, the jitter estimate and the layout, and its plots in `doc/pl
 at the worst-case ESR of 30 kohm. osc starts its whole-circuit transient at the same equilibrium
 with the crystal's nominal motional values and that ESR, and its transient amplitude agrees with
 the describing function to 1 mV. The envelope's growth from the start-up operating point at tt
-(`make growth`, once, outside CI) gives 415.8 kohm against 416.2 kohm by AC at mid code.
+(`make growth`, once, outside CI) gives 415.8 kohm against 416.2 kohm by AC at mid code. A step
+of the ESR from 30 to 27 kohm at tt (`make loopstep`, once) rises to 63% of its amplitude step in
+52 ms against 51 ms from the loop's linearisation, then creeps instead of settling, so its printed
+overshoot of 19.7% is not established (`doc/datasheet.rst`). Trim code changes at fast_hot and tt
+(`make codestep`) settle within 44 ms and lose no clock edge.
 
 ## Design
 
