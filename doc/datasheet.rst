@@ -350,7 +350,7 @@ A code change while the macro runs moves the switched bottom plates and steps th
 then recovers through the pad bias and Rf. ``make codestep`` starts the whole circuit at its
 describing-function equilibrium, changes the code after 300 cycles through a 5 ns edge at the
 trim inputs and runs 2000 more cycles at 100 points a cycle. It gives the time until the cycle
-means of XI and XO stay within 1% of their final values and every clock period's duty stays
+means of XI and XO stay within 10 mV of their final values and every clock period's duty stays
 inside 40 to 60%, and the clock edges lost against the rate before the change (extracted, about
 20 CPU minutes a run, outside CI).
 
