@@ -3,7 +3,7 @@
 import math
 import resource
 
-from . import admittance, crystal, describing, measure, osc, spice, steps
+from . import crystal, describing, measure, osc, spice, steps
 
 PERIOD = describing.PERIOD
 FREQ = describing.FREQ
@@ -25,19 +25,8 @@ def equilibrium_start(setup, code, esr):
     solution = describing.solve(setup, code, esr)
     if not solution.rows:
         raise measure.MeasureError("the crystal cannot start, so there is no equilibrium to start the transient at")
-    op = solution.op
-    target = solution.amplitude
-    print(f"model_amplitude_mv = {target * 1e3:.4g}")
-
-    start = {
-        "xdut.xcore.xg": solution.at("xg_dc", 2),
-        "xo": solution.at("xo_dc", 2),
-        "xdut.vbcore": solution.at("vbcore", 1),
-        "xi": op["xi_dc"] - osc.xi_shift(target, setup.temp),
-    }
-    start.update({"xdut." + node: solution.at(node, 1) for node in describing.REGULATOR_NODES})
-    y_target = admittance.with_core_current(solution.passive, solution.at("gm", 2))
-    kick = target / abs(admittance.xi_per_arm_current(*y_target))
+    print(f"model_amplitude_mv = {solution.amplitude * 1e3:.4g}")
+    start, kick = osc.equilibrium_start(solution, setup.temp)
     return solution, start, kick
 
 

@@ -240,8 +240,7 @@ def _macro(setup, code, vbcore, title, poly):
 Xc0 xo xi crystal_static
 Vhold hold 0 {vbcore:.6g}
 Lhold hold xdut.vbcore {HOLD_HENRY:g}
-Vprobe vdd probe 0
-XMprobe probe xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{describing.REFERENCE_PROBE}
 {elements}
 .options sparse
 """
@@ -256,11 +255,7 @@ op
 let idd_before = -i(Vdd)
 set idd_before = "$&idd_before"
 {restore}
-op
-let iref_na = i(Vprobe)*1e9
-if iref_na lt 5
-  echo "Error: the reference has not started, iref_na = $&iref_na"
-end
+{describing.REFERENCE_CHECK}
 let idd_shift = abs(-i(Vdd) - $idd_before)/$idd_before
 let xi_dc = v(xi)
 let xo_dc = v(xo)

@@ -182,14 +182,14 @@ def margin(setup, solution):
     lower = max((row for row in solution.rows if row[0] <= amplitude), key=lambda row: row[0])
     state = benches.state(lower)
 
-    def resistance(at_amplitude, at_vbcore, name):
+    def resistance(at_amplitude, at_vbcore):
         found = describing.core(setup, benches.code, benches.op, benches.network, at_amplitude, at_vbcore,
                                 benches.ratio, state)
         return describing.rneg_at(benches.passive, found["gm"])
 
-    base = resistance(amplitude, vbcore, "base")
-    r_amplitude = (resistance(amplitude * (1 + AMPLITUDE_STEP), vbcore, "amplitude") - base) / (amplitude * AMPLITUDE_STEP)
-    r_vbcore = (resistance(amplitude, vbcore + VBCORE_STEP, "vbcore") - base) / VBCORE_STEP
+    base = resistance(amplitude, vbcore)
+    r_amplitude = (resistance(amplitude * (1 + AMPLITUDE_STEP), vbcore) - base) / (amplitude * AMPLITUDE_STEP)
+    r_vbcore = (resistance(amplitude, vbcore + VBCORE_STEP) - base) / VBCORE_STEP
 
     regulator_state = {node: solution.at(node, 1) for node in describing.REGULATOR_NODES}
     k_r, filter_tau = regulator_step(setup, solution, amplitude, vbcore, regulator_state)

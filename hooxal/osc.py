@@ -52,26 +52,29 @@ def main():
     solution = describing.solve(setup, code, esr)
     if not solution.rows:
         raise measure.MeasureError("the crystal cannot start, so there is no equilibrium to start the transient at")
-    op = solution.op
-    target = solution.amplitude
-    print(f"iref_na = {op['iref_na']:.4g}")
+    print(f"iref_na = {solution.op['iref_na']:.4g}")
     print(f"startup_rneg_kohm = {solution.startup_rneg / 1e3:.4g}")
     print(f"xo_xi_ratio = {solution.ratio:.4g}")
-    print(f"model_amplitude_mv = {target * 1e3:.4g}")
+    print(f"model_amplitude_mv = {solution.amplitude * 1e3:.4g}")
 
-    vbcore = solution.at("vbcore", 1)
+    start, kick = equilibrium_start(solution, setup.temp)
+    time, (xi, xo, clk, vbcore_wave, xs, supply) = transient(setup, code, esr, start, kick)
+    report(time, xi, xo, clk, vbcore_wave, xs, supply, setup.vdd, start["xdut.vbcore"], esr)
+
+
+def equilibrium_start(solution, temp):
+    """Every slow node's value at the describing-function equilibrium, and the arm current's kick there."""
+    target = solution.amplitude
     start = {
         "xdut.xcore.xg": solution.at("xg_dc", 2),
         "xo": solution.at("xo_dc", 2),
-        "xdut.vbcore": vbcore,
-        "xi": op["xi_dc"] - xi_shift(target, setup.temp),
+        "xdut.vbcore": solution.at("vbcore", 1),
+        "xi": solution.op["xi_dc"] - xi_shift(target, temp),
     }
     start.update({"xdut." + node: solution.at(node, 1) for node in describing.REGULATOR_NODES})
     y_target = admittance.with_core_current(solution.passive, solution.at("gm", 2))
     kick = target / abs(admittance.xi_per_arm_current(*y_target))
-
-    time, (xi, xo, clk, vbcore_wave, xs, supply) = transient(setup, code, esr, start, kick)
-    report(time, xi, xo, clk, vbcore_wave, xs, supply, setup.vdd, vbcore, esr)
+    return start, kick
 
 
 def report(time, xi, xo, clk, vbcore_wave, xs, supply, vdd, vbcore_start, esr):
