@@ -313,7 +313,8 @@ body's own value, taken from its operating point, beside each of the reference's
 pieces, with a noiseless conductance of the opposite sign, so the operating point stays where it
 was (the supply current moved by 1.1e-6 at slow_cold). A short noise run checks that they
 contribute. At tt the restored noise raises the estimate's part from the macro's noise on XI from
-1394 to 1442 ps and the core's part through the crystal from 0.424 to 0.437 ps.
+1394 to 1442 ps and the core's part through the crystal from 0.424 to 0.437 ps (the estimate's
+development runs at the model bench's equilibrium, extracted).
 
 A noise summary count that cut the spectrum
 -------------------------------------------
@@ -339,7 +340,8 @@ on both pins. At slow_cold every gmin and source stepping of its first point fai
 transient's own first point stopped on the diode from XI to vss with no solution, at 0 and at
 50 mV of supply alike. Without the diodes the run went through. The ramp now starts at 0.3 V,
 below every threshold, where the operating point solves, and runs through 100 ohm with gear
-integration (no resonator is in this run). XI's pad bias then settles 85 ms after the ramp at tt.
+integration (no resonator is in this run). XI's pad bias then settles 85 ms after the ramp at tt
+(model bench, extracted).
 
 A supply split with no supplies
 -------------------------------
@@ -347,7 +349,8 @@ A supply split with no supplies
 The first deck for the supply current by block gave every block its own vdd pin and wrote the
 sources into a string that never reached the deck. Every block then floated, and the run stopped
 at its check that the reference had started (1.9 pA in the unit mirror). The sources are in the
-deck, and the same run gives 49.7 nA for the reference and 84.7 nA for the core at tt.
+deck, and the model bench at tt gives 49.7 nA for the reference and 84.7 nA for the core
+(extracted).
 
 Clock edges counted from jittering periods
 ------------------------------------------
