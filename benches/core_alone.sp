@@ -2,12 +2,15 @@ xo_core alone, start-up transconductance of M1
 .include ../build/xschem/xo_core.spice
 
 vsupply vdd 0 {vdd}
-xcore vdd 0 xi xo vbn vbcore xo_core
+xcore vdd 0 xi xo vbn vbp vbcore xo_core
 
-* start-up bias: one reference current into a unit nmos diode on vbn, and the
-* regulator's unit current drawn from the core's own diode on vbcore
+* start-up bias: one reference current into a unit nmos diode on vbn and one out of
+* a unit pmos diode on vbp, and the regulator's unit current drawn from the core's
+* own diode on vbcore
 ibias vdd vbn 25n
 xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibiasp vbp 0 25n
+xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 icore vbcore 0 25n
 
 * the signal reaches xi and xo leaves through capacitors that are open at DC, so

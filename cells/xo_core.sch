@@ -9,7 +9,8 @@ C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=xi}
 C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=xo}
 C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=vbn}
-C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=vbcore}
+C {devices/ipin.sym} -400 -150 0 0 {name=p7 lab=vbp}
+C {devices/ipin.sym} -400 -120 0 0 {name=p6 lab=vbcore}
 T {pierce device} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cg model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=xg}
@@ -71,7 +72,7 @@ C {devices/lab_pin.sym} 1270 300 0 1 {name=l82 lab=vdd}
 T {the diode that m2 copies eight times, one unit} 1290 290 0 0 0.2 0.2 {}
 T {level shift and rf} 0 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mf W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l39 lab=fd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l40 lab=xo}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l41 lab=xs}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l42 lab=vss}
@@ -111,27 +112,47 @@ C {devices/lab_pin.sym} 0 870 0 0 {name=l85 lab=xs}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l86 lab=vss}
 T {2.9 pf, keeps most of the xo swing off rf, so its rectification stays small} 20 890 0 0 0.2 0.2 {}
 T {pad bias} 0 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mxd W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mxd W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l64 lab=vxb}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l65 lab=vxb}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l66 lab=vdd}
-T {pad level one vsg below vdd} 40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=Mxr W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {wide and short, so that xi rests one small vsg below vdd, near mid-supply} 40 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=Mxr W=8.4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l67 lab=vxb}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l68 lab=vgx}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l69 lab=vgx}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l70 lab=vxb}
-T {pad resistor replica} 340 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Mxs W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica of mxb at iref, 14 times its width} 340 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Mxs W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1270 0 1 {name=l71 lab=vgx}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l72 lab=vbn}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l74 lab=vss}
-T {l 20, about iref/10} 340 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=Mxb W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {one reference unit, iref} 340 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=Mxb W=0.6 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l75 lab=vxb}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l76 lab=vgx}
 C {devices/lab_pin.sym} 620 1130 0 1 {name=l77 lab=xi}
 C {devices/lab_pin.sym} 620 1100 0 1 {name=l78 lab=vxb}
-T {about 0.8 gohm, sources the pad diode leakage when hot} 640 1090 0 0 0.2 0.2 {}
+T {saturates near iref/14 out of xi, several na of reach; about 10 mohm at rest,} 640 1090 0 0 0.2 0.2 {}
+T {set by ut over that current} 640 1115 0 0 0.2 0.2 {}
+T {current limit} 0 1480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mfla W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l88 lab=vbp}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l89 lab=fd}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l90 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 150 1600 0 0 {name=Mflb W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 170 1570 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 130 1600 0 0 {name=l92 lab=vbp}
+C {devices/lab_pin.sym} 170 1630 0 1 {name=l93 lab=fd}
+C {devices/lab_pin.sym} 170 1600 0 1 {name=l94 lab=vdd}
+T {two reference units, the most the follower can draw, about 2 iref} 190 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M1r W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1770 0 1 {name=l95 lab=xs}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l96 lab=xs}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 320 1800 0 1 {name=l98 lab=vss}
+T {m1 carries 12 to 17 times its current, so the follower's limit clamps xs where m1 draws} 340 1790 0 0 0.2 0.2 {}
+T {about three times its start-up current; l 2 keeps that ratio steadiest over the corners} 340 1815 0 0 0.2 0.2 {}

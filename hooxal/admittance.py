@@ -25,10 +25,11 @@ def xi_per_arm_current(y11, y12, y21, y22):
     return v1
 
 
-def with_core_current(passive, gm):
-    """The passive network's Y parameters with the core's in-phase current per volt of XI added to y21."""
+def with_core_current(passive, gm, gxi=0.0):
+    """The passive network's Y parameters with the core's in-phase current per volt of XI added to
+    y21, and the change of XI's own in-phase conductance in oscillation added to y11."""
     y11, y12, y21, y22 = passive
-    return y11, y12, y21 + gm, y22
+    return y11 + gxi, y12, y21 + gm, y22
 
 
 def pierce(gm, c1, c2, c3, omega):

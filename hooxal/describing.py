@@ -14,6 +14,8 @@ PERIOD = 1 / FREQ
 CODE = 32
 AMPLITUDES = [0.2, 0.3, 0.4, 0.5, 0.6]
 SERVO_GAIN = 2.5e9
+# the pad bias holds XI's DC through a few nA, so its servo runs ten times faster than XO's
+XI_SERVO_GAIN = 2.5e10
 REFINE = 3
 LOWEST_AMPLITUDE = 0.01
 POINTS = 50
@@ -259,7 +261,8 @@ let ibias = -i(Vbias)
 
 
 def core(setup, code, op, network, amplitude, vbcore, ratio, previous):
-    """Large-signal transconductance at one amplitude and core bias, with XO's DC servoed to zero mean current.
+    """Large-signal transconductance at one amplitude and core bias, with XO's and XI's DC each servoed
+    to zero mean current, as the core and the pad bias hold them in oscillation.
 
     Each run starts from the settled state of the previous amplitude (the operating point for the
     first) and ramps to this one; a run that has not settled is continued from where it ended.
@@ -268,11 +271,14 @@ def core(setup, code, op, network, amplitude, vbcore, ratio, previous):
     for attempt in range(3):
         found = _core_run(setup, code, op, network, amplitude, vbcore, ratio, state,
                           f"core_{amplitude * 1e3:03.0f}_{attempt}")
-        if abs(found["ixo"]) <= 0.03 * found["idd"] and abs(found["xo_dc"] - found["xo_early"]) <= 10e-3:
+        if abs(found["ixo"]) <= 0.03 * found["idd"] and abs(found["xo_dc"] - found["xo_early"]) <= 10e-3 \
+                and abs(found["xi_dc"] - found["xi_early"]) <= 2e-3:
             return found
-        state = {"amplitude": amplitude, "vbcore": vbcore, "xo_dc": found["xo_dc"], "xg_dc": found["xg_dc"]}
-    raise spice.SimulationError(f"core at {amplitude:g} V: the XO servo has not settled "
-                                f"({found['ixo'] * 1e9:.2f} nA, {(found['xo_dc'] - found['xo_early']) * 1e3:.1f} mV)")
+        state = {"amplitude": amplitude, "vbcore": vbcore, "xo_dc": found["xo_dc"], "xg_dc": found["xg_dc"],
+                 "xi_dc": found["xi_dc"]}
+    raise spice.SimulationError(f"core at {amplitude:g} V: the XO and XI servos have not settled "
+                                f"({found['ixo'] * 1e9:.2f} nA, {(found['xo_dc'] - found['xo_early']) * 1e3:.1f} mV, "
+                                f"{(found['xi_dc'] - found['xi_early']) * 1e3:.1f} mV)")
 
 
 def _core_run(setup, code, op, network, amplitude, vbcore, ratio, state, name):
@@ -284,13 +290,17 @@ def _core_run(setup, code, op, network, amplitude, vbcore, ratio, state, name):
 {open_loop_top()}
 {whole_circuit(code, "hooxal_open")}
 Bvbc xdut.vbcore 0 V = {state['vbcore']} + ({vbcore} - {state['vbcore']})*{ramp}
-Bxi xi 0 V = {op['xi_dc']} + {drive}*sin(2*pi*{FREQ}*time)
+Bxi xib 0 V = v(ydcxi) + {drive}*sin(2*pi*{FREQ}*time)
+Vmxi xib xi 0
 Bxo xob 0 V = v(ydc) - {ratio}*{drive}*sin(2*pi*{FREQ}*time)
 Vmxo xob xo 0
 * the servo moves XO's DC until M1's mean current equals M2's
 Bservo ydc 0 I = {SERVO_GAIN}*i(Vmxo)
 Cservo ydc 0 1
-.ic v(ydc)={state['xo_dc']} v(xdut.xcore.xg)={state['xg_dc']}
+* and XI's DC until the pad bias's mean current is zero
+Bservoxi ydcxi 0 I = {XI_SERVO_GAIN}*i(Vmxi)
+Cservoxi ydcxi 0 1
+.ic v(ydc)={state['xo_dc']} v(xdut.xcore.xg)={state['xg_dc']} v(ydcxi)={state['xi_dc']}
 .tran {PERIOD / POINTS:.6e} {stop:.6e} 0 {PERIOD / POINTS:.6e}
 .control
 run
@@ -298,19 +308,24 @@ meas tran ixo avg i(Vmxo) {window}
 meas tran xo_dc avg v(ydc) {window}
 meas tran xo_early avg v(ydc) from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
 meas tran xg_dc avg v(xdut.xcore.xg) {window}
+meas tran xi_dc avg v(ydcxi) {window}
+meas tran xi_early avg v(ydcxi) from={stop - 20 * PERIOD:.6e} to={stop - 10 * PERIOD:.6e}
 meas tran xs_dc avg v(xdut.xcore.xs) {window}
 meas tran xs_min min v(xdut.xcore.xs) {window}
 let isupply = -i(Vdd)
 meas tran idd avg isupply {window}
-linearize v(xi) i(Vmxo)
-wrdata {name}.txt v(xi) i(Vmxo)
+linearize v(xi) i(Vmxo) i(Vmxi)
+wrdata {name}.txt v(xi) i(Vmxo) i(Vmxi)
 .endc
 """
-    found = spice.run(setup, name, deck, ["ixo", "xo_dc", "xo_early", "xg_dc", "xs_dc", "xs_min", "idd"])
-    time, (xi, current) = spice.read_table(setup.folder / f"{name}.txt", 2)
+    found = spice.run(setup, name, deck, ["ixo", "xo_dc", "xo_early", "xg_dc", "xi_dc", "xi_early", "xs_dc", "xs_min",
+                                          "idd"])
+    time, (xi, current, pad) = spice.read_table(setup.folder / f"{name}.txt", 3)
     last = time >= stop - 10 * PERIOD
     found["gm"] = active_transconductance(measure.transconductance(time[last], xi[last], current[last], FREQ),
                                           network, ratio)
+    found["gxi"] = excess_conductance(measure.transconductance(time[last], xi[last], pad[last], FREQ),
+                                      network, ratio)
     return found
 
 
@@ -322,6 +337,18 @@ def active_transconductance(measured, network, ratio):
     """
     _, _, y21, y22 = network
     return measured - y21.real + ratio * y22.real
+
+
+def excess_conductance(measured, network, ratio):
+    """In-phase conductance at XI beyond the run's own network at its operating point.
+
+    The pad bias is a pmos in weak inversion that rectifies the swing, so in oscillation it loads
+    XI far less than its conductance at rest, which the passive network holds. The run's current
+    into XI less the network's y11 + y12 (-ratio) per volt of XI is that difference, together with
+    whatever else at XI is not linear.
+    """
+    y11, y12, _, _ = network
+    return measured - y11.real + ratio * y12.real
 
 
 class Solution:
@@ -365,14 +392,14 @@ class Solution:
         return measure.equilibrium(amplitudes, resistances, esr)
 
 
-def rneg_at(passive, gm):
-    return admittance.arm_impedance(*admittance.with_core_current(passive, gm)).real
+def rneg_at(passive, gm, gxi=0.0):
+    return admittance.arm_impedance(*admittance.with_core_current(passive, gm, gxi)).real
 
 
 def _row_text(amplitude, reg, bench, rneg):
     return (f"* A {amplitude * 1e3:5.0f} mV  vbcore {reg['vbcore']:.4f} V  gm {bench['gm'] * 1e6:7.3f} uS  "
-            f"rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V  "
-            f"xs min {bench['xs_min']:.3f} V  idd {bench['idd'] * 1e9:.1f} nA")
+            f"gxi {bench['gxi'] * 1e9:7.2f} nS  rneg {rneg / 1e3:8.2f} kohm  xo dc {bench['xo_dc']:.3f} V  xg dc {bench['xg_dc']:.3f} V  "
+            f"xi dc {bench['xi_dc']:.3f} V  xs min {bench['xs_min']:.3f} V  idd {bench['idd'] * 1e9:.1f} nA")
 
 
 class Benches:
@@ -386,18 +413,20 @@ class Benches:
         self.network = network
         self.bias = curve
         self.ratio = ratio
-        self.start = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"]}
+        self.start = {"amplitude": 0.0, "vbcore": op["vbcore_dc"], "xo_dc": op["xo_dc"], "xg_dc": op["xg_dc"],
+                      "xi_dc": op["xi_dc"]}
 
     def point(self, amplitude, previous):
         reg = regulator(self.setup, self.code, self.op, self.bias, amplitude)
         bench = core(self.setup, self.code, self.op, self.network, amplitude, reg["vbcore"], self.ratio, previous)
-        rneg = rneg_at(self.passive, bench["gm"])
+        rneg = rneg_at(self.passive, bench["gm"], bench["gxi"])
         print(_row_text(amplitude, reg, bench, rneg))
         return amplitude, reg, bench, rneg
 
     @staticmethod
     def state(row):
-        return {"amplitude": row[0], "vbcore": row[1]["vbcore"], "xo_dc": row[2]["xo_dc"], "xg_dc": row[2]["xg_dc"]}
+        return {"amplitude": row[0], "vbcore": row[1]["vbcore"], "xo_dc": row[2]["xo_dc"], "xg_dc": row[2]["xg_dc"],
+                "xi_dc": row[2]["xi_dc"]}
 
 
 def bracket(benches, rows, esr):

@@ -185,7 +185,7 @@ def margin(setup, solution):
     def resistance(at_amplitude, at_vbcore):
         found = describing.core(setup, benches.code, benches.op, benches.network, at_amplitude, at_vbcore,
                                 benches.ratio, state)
-        return describing.rneg_at(benches.passive, found["gm"])
+        return describing.rneg_at(benches.passive, found["gm"], found["gxi"])
 
     base = resistance(amplitude, vbcore)
     r_amplitude = (resistance(amplitude * (1 + AMPLITUDE_STEP), vbcore) - base) / (amplitude * AMPLITUDE_STEP)

@@ -1,9 +1,6 @@
 """The osc command bench: the describing-function equilibrium, then the whole circuit from it."""
 
-import math
-
 import numpy as np
-from scipy import special
 
 from . import admittance, crystal, describing, measure, spice
 
@@ -12,14 +9,6 @@ PERIOD = 1 / FREQ
 CODE = describing.CODE
 CYCLES = 300
 POINTS_PER_CYCLE = 1000
-BOLTZMANN_OVER_Q = 8.617333e-5
-
-
-def xi_shift(amplitude, temp):
-    """DC fall of the pad under its pmos bias resistor, UT ln I0(A / UT), used only to start XI near its DC."""
-    thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
-    x = amplitude / thermal
-    return thermal * (math.log(special.i0e(x)) + x)
 
 
 def transient(setup, code, esr, start, kick):
@@ -69,10 +58,10 @@ def equilibrium_start(solution, temp):
         "xdut.xcore.xg": solution.at("xg_dc", 2),
         "xo": solution.at("xo_dc", 2),
         "xdut.vbcore": solution.at("vbcore", 1),
-        "xi": solution.op["xi_dc"] - xi_shift(target, temp),
+        "xi": solution.at("xi_dc", 2),
     }
     start.update({"xdut." + node: solution.at(node, 1) for node in describing.REGULATOR_NODES})
-    y_target = admittance.with_core_current(solution.passive, solution.at("gm", 2))
+    y_target = admittance.with_core_current(solution.passive, solution.at("gm", 2), solution.at("gxi", 2))
     kick = target / abs(admittance.xi_per_arm_current(*y_target))
     return start, kick
 

@@ -2,7 +2,7 @@
 
 .subckt hooxal vdd vss xi xo trim0 trim1 trim2 trim3 trim4 trim5 clk
 xbias vdd vss vbn vbp xo_bias
-xcore vdd vss xi xo vbn vbcore xo_core
+xcore vdd vss xi xo vbn vbp vbcore xo_core
 xreg vdd vss xi vbp vbcore xo_amp_reg
 
 * xo carries two banks, so twice the trim step of xi
