@@ -2,7 +2,7 @@
 
 Every run solves the XI amplitude where the core's negative resistance under the regulator falls to
 the ESR. The plain run at each corner (mid code, worst-case ESR, no mismatch) also gives the trim,
-the production residual, start-up, the amplitude loop's phase margin and the agreement with the
+the production residual at 25 C, start-up, the amplitude loop's phase margin and the agreement with the
 AC; the runs at other codes or ESR and the mismatch samples are judged on the amplitude alone.
 """
 
@@ -40,13 +40,16 @@ def main():
         (setup.folder / "curves.json").write_text(json.dumps(curves))
 
 
+def with_core(network, y_on, y_off):
+    """The core-off pins with the core's own capacitance at its start-up bias, from a mid-code operating point."""
+    on, off = trim.Pins([y_on]), trim.Pins([y_off])
+    return network.shifted(on.c_xi[0] - off.c_xi[0], on.c_xo[0] - off.c_xo[0])
+
+
 def trim_figures(setup, solution, curves):
     """Pulling over the 64 codes with the pins' totals, and the production procedure over sampled crystals."""
     network = trim.pins(setup)
-
-    # the core at its start-up bias, on top of the core-off network, from the mid-code operating point
-    on, off = trim.Pins([solution.y]), trim.Pins([solution.passive])
-    pins = network.shifted(on.c_xi[0] - off.c_xi[0], on.c_xo[0] - off.c_xo[0])
+    pins = with_core(network, solution.y, solution.passive)
     loads = pulling.load(pins.c_xi, pins.c_xo, pins.c_between)
     span, step = pulling.span_and_step(loads)
     nominal = pulling.frequency(crystal.F_SERIES, crystal.C1, crystal.C0, loads)
@@ -60,8 +63,27 @@ def trim_figures(setup, solution, curves):
     print(f"reach_low_ppm = {pulling.ppm(nominal[-1], nominal[describing.CODE]):.5g}")
     print(f"reach_high_ppm = {pulling.ppm(nominal[0], nominal[describing.CODE]):.5g}")
 
-    residuals = production.residuals(production.sample(), loads)
-    curves.update(loads=list(loads), frequency=list(nominal), residuals=list(residuals))
+    # the residual rows take this corner's process at the tester's temperature and supply
+    tester = setup.forced(setup.folder / "tester", temp=production.TRIM_C, vdd=production.TRIM_VDD)
+    _, y_on = describing.operating_point(tester, describing.CODE)
+    _, y_off = describing.operating_point(tester, describing.CODE, core_off=True)
+    at_trim = with_core(trim.pins(tester), y_on, y_off)
+    trim_loads = pulling.load(at_trim.c_xi, at_trim.c_xo, at_trim.c_between)
+    for name, values in (("c_xi", at_trim.c_xi), ("c_xo", at_trim.c_xo), ("load", trim_loads)):
+        print(f"* {name} pF at {production.TRIM_C:g} C and {production.TRIM_VDD:g} V, codes 0 32 63: "
+              + " ".join(f"{values[k] * 1e12:.4f}" for k in (0, 32, 63)))
+
+    crystals = production.sample()
+    perfect = production.residuals(crystals, trim_loads, tester=production.PERFECT)
+    residuals = production.residuals(crystals, trim_loads)
+    terms = production.budget(trim_loads)
+    common = terms["quantisation"] + terms["timebase"] + terms["counter"]
+    print(f"* residual with a perfect tester ppm: {perfect.min():.3f} to {perfect.max():.3f}")
+    print(f"* budget ppm, timebase within {production.TIMEBASE_PPM:g} ppm and handler within "
+          f"{production.HANDLER_C:g} C: quantisation {terms['quantisation']:.3f}, timebase {terms['timebase']:.3f}, "
+          f"handler +{terms['handler_high']:.3f} / -{terms['handler_low']:.3f}, counter {terms['counter']:.3f}, "
+          f"sum +{common + terms['handler_high']:.3f} / -{common + terms['handler_low']:.3f}")
+    curves.update(loads=list(loads), frequency=list(nominal), trim_loads=list(trim_loads), residuals=list(residuals))
     print(f"residual_min_ppm = {residuals.min():.5g}")
     print(f"residual_max_ppm = {residuals.max():.5g}")
     return network

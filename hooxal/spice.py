@@ -1,5 +1,6 @@
 """ngspice runs for the command benches."""
 
+import copy
 import math
 import os
 import re
@@ -16,6 +17,8 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 # an operating point that fell back to transient stepping can leave the reference in its zero state
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|singular matrix|no such vector|failed!|transient op", re.I | re.M)
+ANALYSIS_TEMPERATURE = re.compile(r"^\s*Doing analysis at TEMP\b(.*)$", re.M)
+TEMPERATURE_VALUE = re.compile(r"\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 class SimulationError(RuntimeError):
@@ -42,6 +45,8 @@ class Setup:
         self.vdd = vdd
         self.temp = temp
         self.params = params or {}
+        self.forced_temp = None
+        self.forced_vdd = None
 
     @classmethod
     def from_environment(cls, environ=None):
@@ -56,13 +61,32 @@ class Setup:
                    environ.get("SIGNOFF_CORNER", ""), float(environ["SIGNOFF_VDD"]),
                    float(environ.get("SIGNOFF_TEMP", "27")), params)
 
+    def forced(self, folder, temp=None, vdd=None):
+        """The same corner run in another folder at another temperature or supply."""
+        other = copy.copy(self)
+        other.folder = Path(folder)
+        other.params = dict(self.params)
+        if temp is not None:
+            other.temp = other.forced_temp = float(temp)
+        if vdd is not None:
+            other.vdd = other.forced_vdd = float(vdd)
+        return other
+
     def preamble(self, title):
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
+
+        # ngspice keeps the last .temp and the last .param of a name, so these win over the header's
+        forced = []
+        if self.forced_temp is not None:
+            forced.append(f".temp {self.forced_temp:g}")
+        if self.forced_vdd is not None:
+            forced.append(f".param vdd={self.forced_vdd:g}")
         return "\n".join([
             title,
             f'.include "{self.header}"',
+            *forced,
             f'.include "{self.netlist}"',
             f'.include "{ROOT / "top" / "hooxal.spice"}"',
             f'.include "{ROOT / "benches" / "crystal.spice"}"',
@@ -107,6 +131,21 @@ def check(text, wanted=()):
     return found
 
 
+def check_temperature(text, temp):
+    """Raise unless the log reports analyses, every one of them at temp."""
+    found = []
+    for rest in ANALYSIS_TEMPERATURE.findall(text):
+        match = TEMPERATURE_VALUE.match(rest)
+        if not match:
+            raise SimulationError(f"an analysis temperature is not a number: {rest.strip()!r}")
+        found.append(float(match[1]))
+    if not found:
+        raise SimulationError(f"the log reports no analysis temperature, so {temp:g} C is not shown to hold")
+    wrong = [value for value in found if abs(value - temp) > 1e-6]
+    if wrong:
+        raise SimulationError(f"an analysis ran at {wrong[0]:g} C instead of {temp:g} C")
+
+
 def run(setup, name, deck, wanted=(), minutes=20):
     """Run one deck in the bench's folder. Returns the values it printed."""
     folder = setup.folder
@@ -123,6 +162,8 @@ def run(setup, name, deck, wanted=(), minutes=20):
     if done.returncode:
         raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {folder / name}.log")
     try:
+        if setup.forced_temp is not None:
+            check_temperature(log, setup.forced_temp)
         return check(log, wanted)
     except SimulationError as error:
         raise SimulationError(f"{name}: {error}; see {folder / name}.log") from None

@@ -77,3 +77,53 @@ def test_number_garbled_fails():
 def test_check_refuses_a_transient_operating_point():
     with pytest.raises(spice.SimulationError):
         spice.check("Transient op started\nTransient op finished successfully\niref_na = 57.8\n", ["iref_na"])
+
+
+def forced_setup(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 0\n.param vdd=1.62\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    setup = spice.Setup(header, netlist, tmp_path / "run", "slow_cold", 1.62, 0.0)
+    return setup, setup.forced(tmp_path / "tester", temp=25, vdd=1.8)
+
+
+def test_forced_temperature_and_supply_follow_the_header(tmp_path):
+    setup, tester = forced_setup(tmp_path)
+    lines = tester.preamble("* title").splitlines()
+    header = lines.index(f'.include "{setup.header}"')
+    assert lines[header + 1:header + 3] == [".temp 25", ".param vdd=1.8"]
+    assert (tester.temp, tester.vdd, tester.folder) == (25.0, 1.8, tmp_path / "tester")
+    assert (setup.temp, setup.vdd, setup.folder) == (0.0, 1.62, tmp_path / "run")
+    assert ".temp" not in setup.preamble("* title")
+
+
+def test_temperature_in_the_log():
+    log = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n" * 3
+    spice.check_temperature(log, 25.0)
+    with pytest.raises(spice.SimulationError):
+        spice.check_temperature(log, 0.0)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 0.000000 and TNOM = 27.000000\n",
+    "Doing analysis at TEMP = nan and TNOM = 27.000000\n",
+])
+def test_temperature_missing_or_wrong_fails(log):
+    with pytest.raises(spice.SimulationError):
+        spice.check_temperature(log, 25.0)
+
+
+def test_ngspice_takes_the_forced_temperature_and_supply(tmp_path):
+    _, tester = forced_setup(tmp_path)
+    deck = tester.preamble("* forced").split(f'.include "{tester.netlist}"')[0] + """
+Vdd vdd 0 {vdd}
+.control
+op
+let vdd_v = v(vdd)
+print vdd_v
+.endc
+"""
+    found = spice.run(tester, "forced", deck, ["vdd_v"])
+    assert found["vdd_v"] == pytest.approx(1.8)
