@@ -53,7 +53,7 @@ every row that is not met yet and every part that is not built.
 | XO and follower minima at code 0, 20 kohm | | | 381 mV, 327 mV | ≥ 100 mV, ≥ 50 mV (project rows) | osc transient, extracted |
 | Trim range, code 0 to 63 | 97.0 ppm | 94.3 ppm | 99.2 ppm | ≥ 80 ppm | model bench, bank AC of the extracted macro |
 | Largest trim step | 2.48 ppm | 2.46 ppm | 2.48 ppm | ≤ 3 ppm | model bench, bank AC of the extracted macro |
-| Residual after the production trim, 1000 crystals | -1.00 to +1.20 ppm | -1.34 to +1.13 ppm | -0.88 to +0.92 ppm | ±2 ppm | model bench |
+| Residual after the production trim at 25 C and 1.8 V, 1000 crystals, timebase ±0.1 ppm, handler 25 ± 1 C | -1.21 to +1.20 ppm | -1.34 to +1.28 ppm | -1.00 to +1.03 ppm | ±2 ppm | model bench, pins of the extracted macro (`doc/production.rst`) |
 | Start-up to 90% with the typical ESR | 746 ms | 1044 ms | 542 ms | ≤ 1 s at tt (stretch) | model bench, extracted |
 | First clean clock edges | 496 ms | 702 ms | 382 ms | | model bench, extracted |
 | Amplitude loop phase margin | 93.6° | 91.9° | 92.2° | ≥ 45° | model bench, extracted |
