@@ -31,8 +31,8 @@ GATE_S = 1.0
 REFERENCE_HZ = 100e6
 
 # the tester's conditions, and the limits of its timebase (ppm, positive fast) and handler under
-# which the residual rows hold; each part draws its own errors uniformly within the limits, an
-# assumption, since a tester states its limits only
+# which the residual rows hold. Each part draws its own errors uniformly within the limits, which is
+# an assumption, because a tester states its limits only.
 TRIM_C = 25.0
 TRIM_VDD = 1.8
 TIMEBASE_PPM = 0.1
@@ -42,9 +42,9 @@ TESTER_SEED = 2
 # a reading this far from the target is a miscount (lost or doubled edges), not a crystal
 READING_WINDOW_PPM = 1000.0
 
-# crystal spreads: the tolerance, turnover and coefficient within the datasheet's limits, C1 and
-# C0 within an assumed 20%, since the datasheet gives them as typical values; every draw is uniform,
-# which is an assumption too
+# crystal spreads, each drawn uniformly, which is an assumption. The tolerance, turnover and
+# coefficient span the datasheet's limits, and C1 and C0 an assumed 20%, because the datasheet gives
+# them as typical values.
 TOLERANCE_PPM = crystal.TOLERANCE_PPM
 MOTIONAL_SPREAD = 0.2
 
@@ -69,8 +69,8 @@ class Crystal:
     def series(self, temperature=crystal.TOLERANCE_AT_C):
         """Series resonance that puts this part at its tolerance from 32768 Hz at the datasheet's 6.0 pF
         and 25 C, moved along its own parabola to the temperature."""
-        at_nominal = crystal.F_NOMINAL * (1 + self.tolerance_ppm * 1e-6)
-        return at_nominal * (1 + self.drift_ppm(temperature) * 1e-6) / (1 + self.c1 / (2 * (self.c0 + crystal.LOAD_NOMINAL)))
+        at_nominal = crystal.F_NOMINAL * (1 + self.tolerance_ppm * 1e-6) * (1 + self.drift_ppm(temperature) * 1e-6)
+        return at_nominal / (1 + self.c1 / (2 * (self.c0 + crystal.LOAD_NOMINAL)))
 
     def drift_ppm(self, temperature):
         """Frequency change from 25 C, where the tolerance is stated, to the temperature."""
