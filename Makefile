@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 PACKAGES := numpy scipy matplotlib pytest
 PYTHON_EXE ?= python3
 
-.PHONY: all install netlists layout osc size crossings growth codestep loopstep datasheet test check clean
+.PHONY: all install netlists layout osc size crossings growth leakosc codestep loopstep datasheet test check clean
 
 all: install osc
 
@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@! grep -i "error" build/layout/$*.log
 	@test -s $@
 
-osc: install netlists
+osc: install netlists layout
 	signoff sim signoff/hooxal.toml osc --corner tt
 
 # corner sizing, outside CI; the printout is committed beside the script
@@ -80,6 +80,10 @@ datasheet: install netlists layout
 codestep: install netlists layout
 	signoff sim outside/codestep.toml codestep --corner fast_hot --at code=32 --at new_code=24 --samples 0 --out build/codestep/32_24
 	signoff sim outside/codestep.toml codestep --corner fast_hot --at code=31 --at new_code=32 --samples 0 --out build/codestep/31_32
+
+# the whole circuit at slow_cold with 1 nA of board leakage from XI to vss, outside CI
+leakosc: install netlists layout
+	signoff sim signoff/hooxal.toml osc --corner slow_cold --at leak=1n --samples 0 --out build/leakosc
 
 # the amplitude loop's response to a step of the ESR at tt, outside CI; it runs for an hour or more
 loopstep: install netlists layout

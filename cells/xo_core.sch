@@ -112,47 +112,69 @@ C {devices/lab_pin.sym} 0 870 0 0 {name=l85 lab=xs}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l86 lab=vss}
 T {2.9 pf, keeps most of the xo swing off rf, so its rectification stays small} 20 890 0 0 0.2 0.2 {}
 T {pad bias} 0 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mxd W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mxd W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l64 lab=vxb}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l65 lab=vxb}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l66 lab=vdd}
 T {wide and short, so that xi rests one small vsg below vdd, near mid-supply} 40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=Mxr W=8.4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=Mxra W=4.2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l67 lab=vxb}
 C {devices/lab_pin.sym} 280 1100 0 0 {name=l68 lab=vgx}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l69 lab=vgx}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l70 lab=vxb}
-T {replica of mxb at iref, 14 times its width} 340 1090 0 0 0.2 0.2 {}
+T {replica of mxb at iref in two halves, 17 times its width; each half fits the bias row} 340 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 1100 0 0 {name=Mxrb W=4.2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 1070 0 1 {name=l99 lab=vxb}
+C {devices/lab_pin.sym} 430 1100 0 0 {name=l100 lab=vgx}
+C {devices/lab_pin.sym} 470 1130 0 1 {name=l101 lab=vgx}
+C {devices/lab_pin.sym} 470 1100 0 1 {name=l102 lab=vxb}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Mxs W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1270 0 1 {name=l71 lab=vgx}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l72 lab=vbn}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l74 lab=vss}
 T {one reference unit, iref} 340 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=Mxb W=0.6 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=Mxb W=0.5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l75 lab=vxb}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l76 lab=vgx}
 C {devices/lab_pin.sym} 620 1130 0 1 {name=l77 lab=xi}
 C {devices/lab_pin.sym} 620 1100 0 1 {name=l78 lab=vxb}
-T {saturates near iref/14 out of xi, several na of reach; about 10 mohm at rest,} 640 1090 0 0 0.2 0.2 {}
-T {set by ut over that current} 640 1115 0 0 0.2 0.2 {}
+T {saturates near iref/17 out of xi, 2.4 na at slow_cold; about 10 mohm at rest,} 640 1090 0 0 0.2 0.2 {}
+T {ut over that current; l 2 and w 0.5 keep it off the narrow-width bin} 640 1115 0 0 0.2 0.2 {}
 T {current limit} 0 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mfla W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l87 lab=vdd}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l88 lab=vbp}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l88 lab=vbl}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l89 lab=fd}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l90 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 150 1600 0 0 {name=Mflb W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 1570 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 130 1600 0 0 {name=l92 lab=vbp}
+C {devices/lab_pin.sym} 130 1600 0 0 {name=l92 lab=vbl}
 C {devices/lab_pin.sym} 170 1630 0 1 {name=l93 lab=fd}
 C {devices/lab_pin.sym} 170 1600 0 1 {name=l94 lab=vdd}
-T {two reference units, the most the follower can draw, about 2 iref} 190 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M1r W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=Mflc W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l104 lab=vbl}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l105 lab=fd}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l106 lab=vdd}
+T {three reference units, the most the follower can draw, above the peaks with which it recharges cxs} 340 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=Mrl W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l107 lab=vbp}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l109 lab=vbl}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l110 lab=vdd}
+T {about 0.7 mohm, keeps the limit's kick-back on its own gate node and off vbp} 40 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=Mcl W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l112 lab=vbl}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 320 1400 0 1 {name=l114 lab=vdd}
+T {0.4 pf of gate to vdd, which takes the kick} 340 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M1r W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=l95 lab=xs}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l96 lab=xs}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 320 1800 0 1 {name=l98 lab=vss}
-T {m1 carries 12 to 17 times its current, so the follower's limit clamps xs where m1 draws} 340 1790 0 0 0.2 0.2 {}
-T {about three times its start-up current; l 2 keeps that ratio steadiest over the corners} 340 1815 0 0 0.2 0.2 {}
+T {m1 carries 9 to 16 times its current, so the follower's limit clamps xs where m1 draws} 340 1790 0 0 0.2 0.2 {}
+T {about three times its start-up current} 340 1815 0 0 0.2 0.2 {}

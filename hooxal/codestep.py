@@ -1,6 +1,5 @@
 """The codestep bench: a trim code change while the whole circuit oscillates at its equilibrium."""
 
-import math
 import resource
 
 from . import crystal, describing, measure, osc, spice, steps
@@ -39,11 +38,6 @@ def step_sources(code, new_code, at):
         lines.append(f"Vtrim{bit} trims{bit} 0 pwl(0 {before} {at:.9e} {before} {at + EDGE:.9e} {after})")
         lines.append(f"Rtrim{bit} trims{bit} trim{bit} 10k")
     return "\n".join(lines)
-
-
-def trap_error_ppm(points):
-    """Frequency shift of trapezoidal integration at this many points a cycle, (w h)^2 / 12."""
-    return (2 * math.pi / points) ** 2 / 12 * 1e6
 
 
 def cpu_seconds():
@@ -108,7 +102,7 @@ def main():
     lost = steps.lost_edges(time, clk, level, at)
 
     print(f"cpu_minutes = {used / 60:.4g}")
-    print(f"trap_error_ppm = {trap_error_ppm(points):.4g}")
+    print(f"trap_error_ppm = {measure.trap_error_ppm(points):.4g}")
     print(f"run_after_step_ms = {(time[-1] - at) * 1e3:.5g}")
     print(f"xi_step_mv = {shift_xi * 1e3:.4g}")
     print(f"xo_step_mv = {shift_xo * 1e3:.4g}")

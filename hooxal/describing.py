@@ -138,7 +138,7 @@ print y12_re y12_im y22_re y22_im
 """
     names = ["iref_na", "idd_na", "xi_dc", "xo_dc", "xg_dc", "vbcore_dc"]
     names += [f"y{pair}_{part}" for pair in ("11", "21", "12", "22") for part in ("re", "im")]
-    name = ("passive" if core_off else "op") + ("_open" if open_loop else "")
+    name = ("passive" if core_off else "op") + ("_open" if open_loop else "") + f"_code{code}"
     found = spice.run(setup, name, deck, names)
     y = tuple(complex(found[f"y{pair}_re"], found[f"y{pair}_im"]) for pair in ("11", "12", "21", "22"))
     return found, y
@@ -160,13 +160,13 @@ Vbias xdut.vbcore 0 {start:.6g}
 .control
 dc Vbias {start:.6g} {setup.vdd:.6g} 5m
 let ibias = -i(Vbias)
-wrdata bias_curve.txt ibias
+wrdata bias_curve_code{code}.txt ibias
 let swept = 1
 print swept
 .endc
 """
-    spice.run(setup, "bias_curve", deck, ["swept"])
-    voltage, (current,) = spice.read_table(setup.folder / "bias_curve.txt", 1)
+    spice.run(setup, f"bias_curve_code{code}", deck, ["swept"])
+    voltage, (current,) = spice.read_table(setup.folder / f"bias_curve_code{code}.txt", 1)
     if np.any(np.diff(current) < -1e-12):
         raise spice.SimulationError("the vbcore holding current does not rise steadily with vbcore")
     return voltage, current
@@ -179,14 +179,16 @@ def regulator(setup, code, op, curve, amplitude):
     change of the holding current is the change of the regulator's output. The bias curve then
     gives the vbcore at which the core-bias diode takes that output. The filter settles over
     milliseconds at slow_cold, so each run's last three windows are extrapolated to their final
-    value, and a run that has not settled is continued from the extrapolated state.
+    value, and a run that has not settled is continued from the extrapolated state. XI's DC is
+    servoed as in the core bench, because a pad bias driven off its balance pulses its replica and
+    the shared vbn line.
     """
     state = None
     for attempt in range(REGULATOR_RUNS):
-        found = _regulator_run(setup, code, op, amplitude, state, f"regulator_{amplitude * 1e3:03.0f}_{attempt}")
+        found = _regulator_run(setup, code, op, amplitude, state, f"regulator_code{code}_{amplitude * 1e3:03.0f}_{attempt}")
         ihold, remaining = settled_value([found[f"ihold_{window}"] for window in range(3)])
         state = {node: settled_value([found[f"{node_name(node)}_{window}"] for window in range(3)])[0]
-                 for node in REGULATOR_NODES}
+                 for node in REGULATOR_NODES + ["xi_dc"]}
         if remaining <= REGULATOR_SETTLED * op["iref_na"] * 1e-9:
             state["ihold"] = ihold
             state["vbcore"] = bias_voltage(curve, op["vbcore_dc"], ihold)
@@ -230,22 +232,26 @@ def bias_voltage(curve, held, ihold):
 def _regulator_run(setup, code, op, amplitude, state, name):
     stop = REGULATOR_STOP
     if state is None:
-        drive, ics = f"{amplitude}*min(time/0.3m, 1)", ""
+        drive, ics = f"{amplitude}*min(time/0.3m, 1)", f".ic v(ydcxi)={op['xi_dc']:.6g}"
     else:
         drive = f"{amplitude}"
-        ics = ".ic " + " ".join(f"v(xdut.{node})={state[node]:.6g}" for node in REGULATOR_NODES)
+        ics = ".ic " + " ".join([f"v(xdut.{node})={state[node]:.6g}" for node in REGULATOR_NODES]
+                                + [f"v(ydcxi)={state['xi_dc']:.6g}"])
     measures = []
     for window in range(3):
         span = f"from={stop - (3 - window) * WINDOW * PERIOD:.6e} to={stop - (2 - window) * WINDOW * PERIOD:.6e}"
         measures.append(f"meas tran ihold_{window} avg ibias {span}")
         measures += [f"meas tran {node_name(node)}_{window} avg v(xdut.{node}) {span}" for node in REGULATOR_NODES]
+        measures.append(f"meas tran xi_dc_{window} avg v(ydcxi) {span}")
     measures = "\n".join(measures)
     deck = setup.preamble(f"* regulator open loop at {amplitude * 1e3:g} mV") + f"""
 {open_loop_top()}
 {whole_circuit(code, "hooxal_open")}
 Vxo xo 0 {op['xo_dc']}
-Bxi xis 0 V = {op['xi_dc']} + {drive}*sin(2*pi*{FREQ}*time)
-Rxi xis xi 1k
+Bxi xib 0 V = v(ydcxi) + {drive}*sin(2*pi*{FREQ}*time)
+Vmxi xib xi 0
+Bservoxi ydcxi 0 I = {XI_SERVO_GAIN}*i(Vmxi)
+Cservoxi ydcxi 0 1
 Vbias xdut.vbcore 0 {op['vbcore_dc']}
 {ics}
 .tran {PERIOD / POINTS:.6e} {stop:.6e} 0 {PERIOD / POINTS:.6e}
@@ -256,21 +262,22 @@ let ibias = -i(Vbias)
 .endc
 """
     wanted = [f"ihold_{window}" for window in range(3)]
-    wanted += [f"{node_name(node)}_{window}" for node in REGULATOR_NODES for window in range(3)]
+    wanted += [f"{node_name(node)}_{window}" for node in REGULATOR_NODES + ["xi_dc"] for window in range(3)]
     return spice.run(setup, name, deck, wanted)
 
 
-def core(setup, code, op, network, amplitude, vbcore, ratio, previous):
+def core(setup, code, op, network, amplitude, vbcore, ratio, previous, purpose="core"):
     """Large-signal transconductance at one amplitude and core bias, with XO's and XI's DC each servoed
     to zero mean current, as the core and the pad bias hold them in oscillation.
 
     Each run starts from the settled state of the previous amplitude (the operating point for the
-    first) and ramps to this one; a run that has not settled is continued from where it ended.
+    first) and ramps to this one; a run that has not settled is continued from where it ended. Its
+    decks are named by purpose, code and amplitude, so that no later run overwrites them.
     """
     state = dict(previous)
     for attempt in range(3):
         found = _core_run(setup, code, op, network, amplitude, vbcore, ratio, state,
-                          f"core_{amplitude * 1e3:03.0f}_{attempt}")
+                          f"{purpose}_code{code}_{amplitude * 1e3:03.0f}_{attempt}")
         if abs(found["ixo"]) <= 0.03 * found["idd"] and abs(found["xo_dc"] - found["xo_early"]) <= 10e-3 \
                 and abs(found["xi_dc"] - found["xi_early"]) <= 2e-3:
             return found
@@ -474,6 +481,15 @@ def solve(setup, code, esr):
     if startup < esr:
         print(f"* start-up negative resistance {startup / 1e3:.4g} kohm is below the ESR: the crystal cannot start")
         return solution
+    benches = open_loop_benches(setup, code, op, y, passive, esr)
+    rows = bracket(benches, [], esr)
+    amplitudes = [row[0] for row in rows]
+    resistances = [row[3] for row in rows]
+    return Solution(op, y, passive, benches.ratio, rows, measure.equilibrium(amplitudes, resistances, esr), benches)
+
+
+def open_loop_benches(setup, code, op, y, passive, esr):
+    """The regulator and core benches at one code, with XO's swing set for a crystal of this ESR."""
     _, network = operating_point(setup, code, core_off=True, open_loop=True)
     curve = bias_curve(setup, code, op)
 
@@ -482,12 +498,17 @@ def solve(setup, code, esr):
     y_loss = admittance.with_core_current(passive, gm_loss)
     v1 = admittance.xi_per_arm_current(*y_loss)
     ratio = abs((v1 + admittance.arm_impedance(*y_loss)) / v1)
+    return Benches(setup, code, op, passive, network, curve, ratio)
 
-    benches = Benches(setup, code, op, passive, network, curve, ratio)
-    rows = bracket(benches, [], esr)
-    amplitudes = [row[0] for row in rows]
-    resistances = [row[3] for row in rows]
-    return Solution(op, y, passive, ratio, rows, measure.equilibrium(amplitudes, resistances, esr), benches)
+
+def smallest_amplitude(setup, code, esr):
+    """The describing function's Rneg at its smallest amplitude at one code, from its own open-loop
+    benches and equations, and the AC of the whole macro at start-up bias at that code."""
+    op, y = operating_point(setup, code)
+    _, passive = operating_point(setup, code, core_off=True)
+    benches = open_loop_benches(setup, code, op, y, passive, esr)
+    row = benches.point(LOWEST_AMPLITUDE, benches.start)
+    return row[3], admittance.arm_impedance(*y).real
 
 
 def split_top():

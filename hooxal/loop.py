@@ -98,7 +98,7 @@ def regulator_step(setup, solution, amplitude, vbcore, state):
     waves = {}
     for name, size in (("still", 0.0), ("step", AMPLITUDE_STEP)):
         waves[name] = _regulator_run(setup, solution.benches.code, solution.op, amplitude, vbcore, state, size,
-                                     f"loop_regulator_{name}")
+                                     f"loop_regulator_{name}", solution.at("xi_dc", 2))
     time, still = waves["still"]
     _, stepped = waves["step"]
     centres, difference = cycle_means(time, stepped - still, SETTLE_BEFORE, describing.PERIOD)
@@ -106,7 +106,7 @@ def regulator_step(setup, solution, amplitude, vbcore, state):
     return final / (AMPLITUDE_STEP * amplitude), tau
 
 
-def _regulator_run(setup, code, op, amplitude, vbcore, state, step, name):
+def _regulator_run(setup, code, op, amplitude, vbcore, state, step, name, xi_dc):
     drive = f"{amplitude}*(1 + {step}*(time > {SETTLE_BEFORE}))"
     ics = " ".join([f"v(xdut.{node})={state[node]:.6g}" for node in describing.REGULATOR_NODES]
                    + [f"v(xdut.vbcore)={vbcore:.6g}"])
@@ -116,7 +116,8 @@ def _regulator_run(setup, code, op, amplitude, vbcore, state, step, name):
 {describing.open_loop_top()}
 {describing.whole_circuit(code, "hooxal_open")}
 Vxo xo 0 {op['xo_dc']}
-Bxi xis 0 V = {op['xi_dc']} + {drive}*sin(2*pi*{describing.FREQ}*time)
+* XI's DC where the pad bias holds it at this amplitude, from the core's open-loop bench
+Bxi xis 0 V = {xi_dc:.6g} + {drive}*sin(2*pi*{describing.FREQ}*time)
 Rxi xis xi 1k
 .ic {ics}
 .tran {step_time:.6e} {stop:.6e} 0 {step_time:.6e}
@@ -182,14 +183,15 @@ def margin(setup, solution):
     lower = max((row for row in solution.rows if row[0] <= amplitude), key=lambda row: row[0])
     state = benches.state(lower)
 
-    def resistance(at_amplitude, at_vbcore):
+    def resistance(at_amplitude, at_vbcore, purpose):
         found = describing.core(setup, benches.code, benches.op, benches.network, at_amplitude, at_vbcore,
-                                benches.ratio, state)
+                                benches.ratio, state, purpose)
         return describing.rneg_at(benches.passive, found["gm"], found["gxi"])
 
-    base = resistance(amplitude, vbcore)
-    r_amplitude = (resistance(amplitude * (1 + AMPLITUDE_STEP), vbcore) - base) / (amplitude * AMPLITUDE_STEP)
-    r_vbcore = (resistance(amplitude, vbcore + VBCORE_STEP) - base) / VBCORE_STEP
+    base = resistance(amplitude, vbcore, "loop_base")
+    r_amplitude = (resistance(amplitude * (1 + AMPLITUDE_STEP), vbcore, "loop_amplitude") - base) \
+        / (amplitude * AMPLITUDE_STEP)
+    r_vbcore = (resistance(amplitude, vbcore + VBCORE_STEP, "loop_vbcore") - base) / VBCORE_STEP
 
     regulator_state = {node: solution.at(node, 1) for node in describing.REGULATOR_NODES}
     k_r, filter_tau = regulator_step(setup, solution, amplitude, vbcore, regulator_state)

@@ -111,7 +111,7 @@ def main():
     response = steps.step_response(block_centres, block_amplitudes, at, BAND)
 
     print(f"cpu_minutes = {used / 60:.4g}")
-    print(f"trap_error_ppm = {codestep.trap_error_ppm(points):.4g}")
+    print(f"trap_error_ppm = {measure.trap_error_ppm(points):.4g}")
     print(f"run_after_step_ms = {(time[-1] - at) * 1e3:.5g}")
     print(f"net_drift_ohm = {drift:.4g}")
     print(f"base_drift_mv = {(base_amplitudes[-BLOCK_CYCLES:].mean() - base_amplitudes[early].mean()) * 1e3:.4g}")

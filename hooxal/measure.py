@@ -1,11 +1,17 @@
 """Measurements on simulated waveforms."""
 
+import math
+
 import numpy as np
 from scipy import optimize
 
 
 class MeasureError(ValueError):
     pass
+
+
+class NotSettled(MeasureError):
+    """A value still outside its band at the end of its run."""
 
 
 def _series(time, value):
@@ -162,8 +168,20 @@ def transconductance(time, drive, current, freq):
     return (fundamental(time, current, freq) / voltage).real
 
 
+def trap_error_ppm(points):
+    """How far trapezoidal integration at this many points a cycle lowers a resonator's frequency,
+    (w h)^2 / 12, in ppm."""
+    if points <= 0:
+        raise MeasureError("the points a cycle must be positive")
+    return (2 * math.pi / points) ** 2 / 12 * 1e6
+
+
 def settle_time(time, value, final, tolerance, start):
-    """Time from start until value stays within tolerance (a fraction) of final; 0 if it already is."""
+    """Time from start until value stays within tolerance (a fraction) of final; 0 if it already is.
+
+    A value still outside the band at the run's last point raises NotSettled, since the run then
+    shows no settle time at all.
+    """
     time, value = _series(time, value)
     if final == 0 or not np.isfinite(final):
         raise MeasureError("the final value must be a finite number other than zero")
@@ -176,7 +194,7 @@ def settle_time(time, value, final, tolerance, start):
         return 0.0
     last = late[-1]
     if last == len(time) - 1:
-        return time[-1] - start
+        raise NotSettled(f"still {abs(value[-1] / final - 1) * 100:.3g}% from its final value at the end of the run")
     return time[last + 1] - start
 
 

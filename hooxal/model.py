@@ -8,7 +8,7 @@ AC; the runs at other codes or ESR and the mismatch samples are judged on the am
 
 import json
 
-from . import admittance, agreement, crystal, describing, jitter, loop, production, pulling, spice, startup, trim
+from . import agreement, crystal, describing, jitter, loop, production, pulling, spice, startup, trim
 
 # points of Rneg(A) below the grid for the start-up envelope
 STARTUP_AMPLITUDES = (0.02, 0.05, 0.1)
@@ -30,10 +30,10 @@ def main():
     plain = not any(setup.params.get(key) for key in ("code", "esr", "seed"))
     if plain and solution.rows:
         curves = {"corner": setup.corner, "amplitude": solution.amplitude}
-        pins = trim_figures(setup, solution, curves)
+        trim_figures(setup, solution, curves)
         startup_figures(setup, solution, curves)
         loop_figures(setup, solution)
-        agreement_figures(setup, solution, pins)
+        agreement_figures(setup, esr)
         supply_figures(setup, solution)
         jitter.report(jitter.estimate(setup, solution.benches.code, solution.at("vbcore", 1), solution.amplitude, esr))
         # the datasheet's plots read these
@@ -86,7 +86,6 @@ def trim_figures(setup, solution, curves):
     curves.update(loads=list(loads), frequency=list(nominal), trim_loads=list(trim_loads), residuals=list(residuals))
     print(f"residual_min_ppm = {residuals.min():.5g}")
     print(f"residual_max_ppm = {residuals.max():.5g}")
-    return network
 
 
 def startup_figures(setup, solution, curves):
@@ -128,22 +127,21 @@ def loop_figures(setup, solution):
     print(f"loop_phase_margin_deg = {parts['phase_margin']:.5g}")
 
 
-def agreement_figures(setup, solution, pins):
-    """The equations' Rneg at codes 0 and 63 against the AC of the whole macro at start-up bias.
+def agreement_figures(setup, esr):
+    """The describing function's Rneg at its smallest amplitude against the AC of the whole macro at
+    start-up bias, at codes 0 and 63.
 
-    The equations take the pins from the core-off network and only gm and gds from the core's own
-    open-loop bench, so the core's capacitances at its bias are left to the comparison.
+    The describing function takes the pins from the core-off network and the core's in-phase currents
+    from its own open-loop benches under the regulator, so nothing of the AC enters it.
     """
-    _, y_open = describing.operating_point(setup, solution.benches.code, open_loop=True)
-    gm, gds = agreement.core_small_signal(y_open, solution.benches.network)
     model, reference = [], []
     for code in agreement.CODES:
-        _, y = describing.operating_point(setup, code)
-        reference.append(admittance.arm_impedance(*y).real)
-        model.append(agreement.model_rneg(pins, code, gm, gds))
-        print(f"rneg_model_code{code}_kohm = {model[-1] / 1e3:.5g}")
-        print(f"rneg_ac_code{code}_kohm = {reference[-1] / 1e3:.5g}")
-    print(f"* core at start-up bias: gm {gm * 1e6:.4g} uS, gds {gds * 1e9:.4g} nS")
+        rneg, rneg_ac = describing.smallest_amplitude(setup, code, esr)
+        model.append(rneg)
+        reference.append(rneg_ac)
+        print(f"rneg_model_code{code}_kohm = {rneg / 1e3:.5g}")
+        print(f"rneg_ac_code{code}_kohm = {rneg_ac / 1e3:.5g}")
+    print(f"* describing function at {describing.LOWEST_AMPLITUDE * 1e3:g} mV")
     _, worst = agreement.error_pct(model, reference)
     print(f"rneg_error_pct = {worst:.4g}")
 

@@ -11,13 +11,14 @@ CYCLES = 300
 POINTS_PER_CYCLE = 1000
 
 
-def transient(setup, code, esr, start, kick):
+def transient(setup, code, esr, start, kick, leak=0.0):
     stop = CYCLES * PERIOD
     step = PERIOD / POINTS_PER_CYCLE
     ics = " ".join(f"v({node})={value:.6g}" for node, value in start.items())
     deck = setup.preamble("* osc: whole circuit from the describing-function equilibrium") + f"""
 {describing.whole_circuit(code)}
 Xxtal xo xi crystal esr={esr:g} kick={kick:.6g}
+{f"Ileak xi 0 {leak:.6g}" if leak else ""}
 .ic {ics}
 .options method=trap
 .save v(xi) v(xo) v(clk) v(xdut.vbcore) v(xdut.xcore.xs) i(Vdd)
@@ -38,6 +39,8 @@ def main():
     setup = spice.Setup.from_environment()
     code = int(spice.number(setup.params.get("code", CODE)))
     esr = spice.number(setup.params.get("esr", crystal.ESR_MAX))
+    # board leakage from XI to vss, for a run outside the rows
+    leak = spice.number(setup.params.get("leak", "0"))
     solution = describing.solve(setup, code, esr)
     if not solution.rows:
         raise measure.MeasureError("the crystal cannot start, so there is no equilibrium to start the transient at")
@@ -47,7 +50,9 @@ def main():
     print(f"model_amplitude_mv = {solution.amplitude * 1e3:.4g}")
 
     start, kick = equilibrium_start(solution, setup.temp)
-    time, (xi, xo, clk, vbcore_wave, xs, supply) = transient(setup, code, esr, start, kick)
+    if leak:
+        print(f"leak_na = {leak * 1e9:.4g}")
+    time, (xi, xo, clk, vbcore_wave, xs, supply) = transient(setup, code, esr, start, kick, leak)
     report(time, xi, xo, clk, vbcore_wave, xs, supply, setup.vdd, start["xdut.vbcore"], esr)
 
 
@@ -83,7 +88,11 @@ def report(time, xi, xo, clk, vbcore_wave, xs, supply, vdd, vbcore_start, esr):
 
     print(f"idd_ua = {idd * 1e6:.5g}")
     print(f"duty_pct = {duty:.5g}")
-    print(f"freq_error_ppm = {measure.ppm(freq, FREQ):.5g}")
+    # trapezoidal steps lower the resonator's frequency by (w h)^2 / 12, which is added back
+    trap = measure.trap_error_ppm(POINTS_PER_CYCLE)
+    print(f"freq_simulated_ppm = {measure.ppm(freq, FREQ):.5g}")
+    print(f"trap_error_ppm = {trap:.4g}")
+    print(f"freq_error_ppm = {measure.ppm(freq, FREQ) + trap:.5g}")
     print(f"xi_amplitude_mv = {np.mean(amplitudes) * 1e3:.5g}")
     print(f"xo_min_mv = {np.min(xo[last100]) * 1e3:.5g}")
     print(f"xi_min_mv = {np.min(xi[last100]) * 1e3:.5g}")

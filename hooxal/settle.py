@@ -13,7 +13,12 @@ def main():
         raise spice.SimulationError(f"{log} does not exist")
     found = spice.check(log.read_text(), ["iref_na", "ramp_end_s"])
     time, (current,) = spice.read_table(folder / "refstart_wave.txt", 1)
-    settle = measure.settle_time(time, current, found["iref_na"] * 1e-9, 0.02, found["ramp_end_s"])
+    try:
+        settle = measure.settle_time(time, current, found["iref_na"] * 1e-9, 0.02, found["ramp_end_s"])
+    except measure.NotSettled as error:
+        # the run after the ramp is then only a lower bound, and far above the row's limit
+        settle = time[-1] - found["ramp_end_s"]
+        print(f"* the reference has not settled: {error}; settle_ms is the whole run after the ramp")
     print(f"settle_ms = {settle * 1e3:.6g}")
 
 

@@ -87,7 +87,6 @@ PARAMETERS = (
     # the kit bins nfet_01v8 up to L 20.2 um, and below L 10 the follower would carry more than a
     # fifth of the reference, which lets XO's swing through to Rf
     Parameter("sink_l", "L", (("xo_core", "XMfs"), ("xo_core", "XMrs")), 10.0, 20.0),
-    Parameter("pad_sink_l", "L", (("xo_core", "XMxs"),), 10.0, 20.0),
 )
 
 MEASURES = (

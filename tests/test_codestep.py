@@ -37,10 +37,6 @@ class TestStepSources:
         assert times[2] - times[1] == pytest.approx(codestep.EDGE)
 
 
-def test_trap_error():
-    # 200 points a cycle shift the frequency by about 80 ppm, 1000 by about 3
-    assert codestep.trap_error_ppm(200) == pytest.approx(82.2, abs=0.1)
-    assert codestep.trap_error_ppm(1000) == pytest.approx(3.29, abs=0.01)
 
 
 class TestCrystalWithStep:

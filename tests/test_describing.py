@@ -80,3 +80,77 @@ def test_split_top_refuses_an_instance_off_vdd(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     with pytest.raises(spice.SimulationError):
         describing.split_top()
+
+
+def test_excess_conductance_takes_out_the_run_network():
+    # 40 nS measured at XI, the network's y11 of 100 nS and y12 of -10 nS with XO at -0.5 XI
+    network = (complex(100e-9, 5e-6), complex(-10e-9, -2e-6), 0j, 0j)
+    found = describing.excess_conductance(40e-9, network, 0.5)
+    assert found == pytest.approx(40e-9 - 100e-9 - 5e-9, rel=1e-12)
+
+
+def test_excess_conductance_sign_of_the_ratio():
+    network = (0j, complex(-10e-9, 0), 0j, 0j)
+    assert describing.excess_conductance(0.0, network, 0.5) < describing.excess_conductance(0.0, network, 0.25)
+
+
+def test_excess_conductance_enters_y11_alone():
+    passive = (complex(1e-9, 1e-5), complex(0, -2e-6), complex(0, -2e-6), complex(2e-9, 2e-5))
+    shifted = describing.admittance.with_core_current(passive, 1e-6, -50e-9)
+    assert shifted[0] == passive[0] - 50e-9
+    assert shifted[1:3] == (passive[1], passive[2] + 1e-6)
+    assert shifted[3] == passive[3]
+    # less conductance at XI leaves more negative resistance for the arm
+    assert describing.rneg_at(passive, 1e-6, -50e-9) > describing.rneg_at(passive, 1e-6)
+
+
+class Recorder:
+    """Stands in for spice.run and read_table, keeping the name of every deck that a bench writes."""
+
+    def __init__(self):
+        self.names = []
+
+    def run(self, setup, name, deck, wanted=(), minutes=20):
+        self.names.append(name)
+        values = {key: 0.5 for key in wanted}
+        values.update(iref_na=30.0, idd=1e-7, ixo=0.0)
+        return values
+
+
+def test_operating_point_names_carry_the_code(monkeypatch):
+    recorder = Recorder()
+    monkeypatch.setattr(describing.spice, "run", recorder.run)
+    monkeypatch.setattr(describing, "whole_circuit", lambda code, top="hooxal": "")
+    monkeypatch.setattr(describing, "open_loop_top", lambda: "")
+    setup = type("Setup", (), {"preamble": lambda self, title: ""})()
+    for code in (0, 63):
+        describing.operating_point(setup, code)
+        describing.operating_point(setup, code, core_off=True)
+    describing.operating_point(setup, 32, core_off=True, open_loop=True)
+    assert recorder.names == ["op_code0", "passive_code0", "op_code63", "passive_code63", "passive_open_code32"]
+    assert len(set(recorder.names)) == len(recorder.names)
+
+
+def test_core_run_names_carry_purpose_code_and_amplitude(monkeypatch):
+    names = []
+
+    def fake_run(setup, code, op, network, amplitude, vbcore, ratio, state, name):
+        names.append(name)
+        return {"ixo": 0.0, "idd": 1e-7, "xo_dc": 1.0, "xo_early": 1.0, "xg_dc": 0.3, "xi_dc": 0.8, "xi_early": 0.8}
+
+    monkeypatch.setattr(describing, "_core_run", fake_run)
+    state = {"amplitude": 0.0, "vbcore": 0.9, "xo_dc": 1.0, "xg_dc": 0.3, "xi_dc": 0.8}
+    describing.core(None, 32, {}, None, 0.314, 0.9, 0.6, state)
+    describing.core(None, 32, {}, None, 0.314, 0.902, 0.6, state, "loop_vbcore")
+    describing.core(None, 63, {}, None, 0.314, 0.9, 0.6, state)
+    assert names == ["core_code32_314_0", "loop_vbcore_code32_314_0", "core_code63_314_0"]
+
+
+def test_core_refuses_a_servo_that_never_settles(monkeypatch):
+    def drifting(setup, code, op, network, amplitude, vbcore, ratio, state, name):
+        return {"ixo": 0.0, "idd": 1e-7, "xo_dc": 1.0, "xo_early": 1.0, "xg_dc": 0.3, "xi_dc": 0.8, "xi_early": 0.79}
+
+    monkeypatch.setattr(describing, "_core_run", drifting)
+    state = {"amplitude": 0.0, "vbcore": 0.9, "xo_dc": 1.0, "xg_dc": 0.3, "xi_dc": 0.8}
+    with pytest.raises(spice.SimulationError):
+        describing.core(None, 32, {}, None, 0.3, 0.9, 0.6, state)

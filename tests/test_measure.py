@@ -148,9 +148,18 @@ class TestSettle:
         time = np.linspace(0, 1e-3, 101)
         assert measure.settle_time(time, np.full_like(time, 25e-9), 25e-9, 0.02, 0.0) == 0.0
 
-    def test_never_settles_reports_the_whole_run(self):
+    def test_never_settles_fails(self):
         time = np.linspace(0, 1e-3, 101)
-        assert measure.settle_time(time, np.zeros_like(time), 25e-9, 0.02, 0.0) == pytest.approx(1e-3)
+        with pytest.raises(measure.NotSettled):
+            measure.settle_time(time, np.zeros_like(time), 25e-9, 0.02, 0.0)
+
+    def test_still_outside_at_the_last_point_fails(self):
+        # inside the band until the last point, which is 5% off
+        time = np.linspace(0, 1e-3, 101)
+        value = np.full_like(time, 25e-9)
+        value[-1] = 25e-9 * 1.05
+        with pytest.raises(measure.NotSettled):
+            measure.settle_time(time, value, 25e-9, 0.02, 0.0)
 
     def test_zero_final_fails(self):
         time = np.linspace(0, 1e-3, 101)
@@ -229,3 +238,17 @@ def test_growth_rate_refuses_a_short_record():
     time = np.linspace(0, 1.5 * period, 200)
     with pytest.raises(measure.MeasureError):
         measure.growth_rate(time, np.sin(2 * np.pi * time / period), period)
+
+
+class TestTrapError:
+    def test_known_shifts(self):
+        # 200 points a cycle shift the frequency by about 80 ppm, 1000 by about 3
+        assert measure.trap_error_ppm(200) == pytest.approx(82.25, abs=0.01)
+        assert measure.trap_error_ppm(1000) == pytest.approx(3.290, abs=0.001)
+
+    def test_quarter_at_twice_the_points(self):
+        assert measure.trap_error_ppm(2000) == pytest.approx(measure.trap_error_ppm(1000) / 4, rel=1e-12)
+
+    def test_no_points_fails(self):
+        with pytest.raises(measure.MeasureError):
+            measure.trap_error_ppm(0)

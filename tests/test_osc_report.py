@@ -29,7 +29,10 @@ def test_known_answers(capsys):
     found = figures(capsys, time, xi, xo, clk, vbcore, xs, supply, 1.8, 0.92, 30e3)
     assert found["idd_ua"] == pytest.approx(0.275, rel=1e-3)
     assert found["duty_pct"] == pytest.approx(45.0, abs=0.2)
-    assert found["freq_error_ppm"] == pytest.approx(20.0, abs=1.0)
+    assert found["freq_simulated_ppm"] == pytest.approx(20.0, abs=0.5)
+    # the trapezoidal shift at 1000 points a cycle, 3.29 ppm, is added back
+    assert found["trap_error_ppm"] == pytest.approx(3.29, abs=0.01)
+    assert found["freq_error_ppm"] == pytest.approx(23.29, abs=0.5)
     assert found["xi_amplitude_mv"] == pytest.approx(270.0, rel=2e-3)
     assert found["xo_min_mv"] == pytest.approx(765.0, abs=1.0)
     assert found["xi_min_mv"] == pytest.approx(430.0, abs=1.0)

@@ -40,3 +40,14 @@ def test_failed_measure_in_the_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(spice.SimulationError):
         settle.main()
+
+
+def test_reference_that_never_settles_reads_the_whole_run(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("iref_na = 25\nramp_end_s = 1e-05\n")
+    time = np.linspace(0, 1.01e-3, 10101)
+    np.savetxt(tmp_path / "refstart_wave.txt", np.column_stack([time, np.full_like(time, 1e-12)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    settle.main()
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith("* the reference has not settled")
+    assert float(printed[-1].split("=")[1]) == pytest.approx(1.0, rel=1e-6)

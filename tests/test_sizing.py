@@ -51,7 +51,7 @@ XMbd vbcore vbcore vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 mult=1 m=1
 XMf vdd xo xs vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=1
 XMfs xs vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 mult=1 m=1
 XMrs vgr vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 mult=1 m=1
-XMxs vgx vbn vss vss sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 mult=1 m=1
+XMxs vgx vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 mult=1 m=1
 Cw1 xi vss 10f m=1
 .ends
 .end
@@ -98,7 +98,7 @@ def netlists(tmp_path):
 
 
 def present():
-    return {"m1_w": 5.0, "m1_l": 1.0, "m2_l": 4.0, "res_l": 118.0, "sink_l": 20.0, "pad_sink_l": 20.0}
+    return {"m1_w": 5.0, "m1_l": 1.0, "m2_l": 4.0, "res_l": 118.0, "sink_l": 20.0}
 
 
 def test_penalty_is_normalised_by_the_bound():
@@ -219,12 +219,12 @@ def test_headers_follow_the_corners():
 def test_parametrised_core():
     text = sizing.parametrised("xo_core", core())
     lines = {line.split()[0]: line for line in text.splitlines() if line.split()}
-    assert lines[".subckt"].endswith("params: m1_w=5 m1_l=1 m2_l=4 sink_l=20 pad_sink_l=20")
+    assert lines[".subckt"].endswith("params: m1_w=5 m1_l=1 m2_l=4 sink_l=20")
     assert " L={m1_l} W={m1_w} " in lines["XM1"]
     assert "ad='int((nf+1)/2) * W/nf * 0.29'" in lines["XM1"]
     assert all(" L={m2_l} W=2 " in lines[f"XM2{unit}"] for unit in "abcdefgh")
     assert " L={sink_l} " in lines["XMfs"] and " L={sink_l} " in lines["XMrs"]
-    assert " L={pad_sink_l} " in lines["XMxs"]
+    assert " L=2 W=2 " in lines["XMxs"]
     assert " L=1 W=1 " in lines["XMf"]
     assert ".end" not in lines and "*.iopin" not in text
 
@@ -246,10 +246,10 @@ def test_missing_netlist_fails(netlists):
 
 
 def test_area_counts_the_sized_devices(netlists):
-    # M1 5, M2 and its diode 9 x 8, three sinks 3 x 40, four resistor segments 4 x 0.35 x 118,
-    # follower 1, a regulator pool unit 8, three bank switches 3 x 1.5 and the squarer 4; the MIM
-    # and the wire load left out
-    expected = 5 + 72 + 120 + 165.2 + 1 + 8 + 4.5 + 4
+    # M1 5, M2 and its diode 9 x 8, two sinks 2 x 40 and the pad sink 4, four resistor segments
+    # 4 x 0.35 x 118, follower 1, a regulator pool unit 8, three bank switches 3 x 1.5 and the
+    # squarer 4; the MIM and the wire load left out
+    expected = 5 + 72 + 84 + 165.2 + 1 + 8 + 4.5 + 4
     top = netlists / "hooxal.spice"
     assert sizing.area(present(), netlists, top) == pytest.approx(expected, abs=1e-9)
     larger = dict(present(), m1_w=10.0, m2_l=8.0, res_l=150.0)
