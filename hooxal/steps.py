@@ -147,3 +147,56 @@ def step_response(centres, amplitudes, at, band):
     reached = np.nonzero((values - before) / step >= 1 - np.exp(-1))[0]
     rise = times[reached[0]] - at if len(reached) else run
     return Response(before, final, overshoot, settle, rise, settle < run)
+
+
+def extremes_after(time, value, at):
+    """Lowest and highest value from at to the end, with the value at at itself interpolated."""
+    time, value = measure._series(time, value)
+    if not time[0] <= at < time[-1]:
+        raise measure.MeasureError("at lies outside the waveform")
+    after = value[time > at]
+    if len(after) < 2:
+        raise measure.MeasureError("fewer than two points after at")
+    window = np.append(after, np.interp(at, time, value))
+    return float(window.min()), float(window.max())
+
+
+def cycle_peaks(time, value, start, period):
+    """The largest value in each whole period from start; with the end time of each."""
+    time, value = measure._series(time, value)
+    if not (period > 0 and time[0] <= start < time[-1]):
+        raise measure.MeasureError("start lies outside the waveform, or the period is not positive")
+    count = int((time[-1] - start) / period * (1 + 1e-9))
+    if count < 1:
+        raise measure.MeasureError("less than one whole period after start")
+    ends = start + period * np.arange(1, count + 1)
+    which = np.floor((time - start) / period).astype(int)
+    inside = (time >= start) & (which < count)
+    if np.any(np.bincount(which[inside], minlength=count) < 4):
+        raise measure.MeasureError("fewer than four points in a period")
+    peaks = np.full(count, -np.inf)
+    np.maximum.at(peaks, which[inside], value[inside])
+    return ends, peaks
+
+
+def off_cycles(time, drain, load, start, period):
+    """Whole periods from start in which the drain current's peak stays below the load current's mean.
+
+    A gain device whose peak current cannot match its load's mean in a period loses charge balance
+    in that period, so its drain runs towards the rail whatever the bias asks for.
+    """
+    _, peaks = cycle_peaks(time, drain, start, period)
+    _, means = cycle_means(time, load, start, period)
+    return int(np.count_nonzero(peaks < means))
+
+
+def lowest_peak_share(time, value, at, period, reference_cycles=20):
+    """Lowest whole-period peak from at, in percent of the median peak of the reference_cycles periods before at."""
+    if at - reference_cycles * period < time[0]:
+        raise measure.MeasureError(f"fewer than {reference_cycles} whole periods before at")
+    _, before = cycle_peaks(time, value, at - reference_cycles * period, period)
+    reference = float(np.median(before[:reference_cycles]))
+    if not reference > 0:
+        raise measure.MeasureError("the peaks before at are not positive")
+    _, after = cycle_peaks(time, value, at, period)
+    return 100 * float(after.min()) / reference

@@ -241,3 +241,106 @@ class TestStepResponse:
         amplitudes[700] = np.nan
         with pytest.raises(measure.MeasureError):
             steps.step_response(centres, amplitudes, at, 0.05)
+
+
+def pulses(peaks, points=400, width=0.1):
+    """One raised-cosine pulse of the given peak in each period, centred in it, zero elsewhere."""
+    cycles = len(peaks)
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    index = np.minimum((time / PERIOD).astype(int), cycles - 1)
+    phase = time / PERIOD - index - 0.5
+    shape = np.where(np.abs(phase) < width / 2, 0.5 + 0.5 * np.cos(2 * np.pi * phase / width), 0.0)
+    return time, np.asarray(peaks, dtype=float)[index] * shape
+
+
+class TestExtremesAfter:
+    def test_step_down(self):
+        time = np.linspace(0, 20 * PERIOD, 8001)
+        at = 10 * PERIOD
+        value = decay(time, at, -0.4, 1.0)
+        value[time < at - PERIOD] += 5.0
+        low, high = steps.extremes_after(time, value, at)
+        assert low == pytest.approx(0.5 - 0.4 - 0.3, abs=2e-3)
+        assert high == pytest.approx(0.5 - 0.4 + 0.3, abs=2e-3)
+
+    def test_order_of_low_and_high(self):
+        time = np.linspace(0, 10 * PERIOD, 2001)
+        at = 2 * PERIOD
+        for first, second in ((-0.3, 2.1), (2.1, -0.3)):
+            value = np.full_like(time, 0.9)
+            value[np.argmin(np.abs(time - 4 * PERIOD))] = first
+            value[np.argmin(np.abs(time - 7 * PERIOD))] = second
+            assert steps.extremes_after(time, value, at) == (-0.3, 2.1)
+
+    def test_at_outside(self):
+        time = np.linspace(0, 10 * PERIOD, 2001)
+        with pytest.raises(measure.MeasureError):
+            steps.extremes_after(time, np.zeros_like(time), 11 * PERIOD)
+
+    def test_garbled(self):
+        time = np.linspace(0, 10 * PERIOD, 2001)
+        value = np.zeros_like(time)
+        value[1500] = np.inf
+        with pytest.raises(measure.MeasureError):
+            steps.extremes_after(time, value, 2 * PERIOD)
+
+
+class TestCyclePeaks:
+    def test_each_period(self):
+        time, value = pulses([3.0, 1.0, 2.0, 5.0])
+        ends, peaks = steps.cycle_peaks(time, value, 0.0, PERIOD)
+        assert ends == pytest.approx(PERIOD * np.arange(1, 5), rel=1e-9)
+        assert peaks == pytest.approx([3.0, 1.0, 2.0, 5.0], rel=1e-3)
+
+    def test_too_few_points(self):
+        time = np.linspace(0, 4 * PERIOD, 9)
+        with pytest.raises(measure.MeasureError):
+            steps.cycle_peaks(time, np.zeros_like(time), 0.0, PERIOD)
+
+    def test_empty(self):
+        with pytest.raises(measure.MeasureError):
+            steps.cycle_peaks([], [], 0.0, PERIOD)
+
+
+class TestOffCycles:
+    def test_peak_against_load_mean(self):
+        # the load is a pulse train of mean 1 and peak 20, so comparing with its peak would count every period
+        time, drain = pulses([1.2, 0.6, 5.0, 0.9, 2.0, 0.3])
+        _, load = pulses([20.0] * 6, width=0.1)
+        load = load / np.trapezoid(load[time <= PERIOD], time[time <= PERIOD]) * PERIOD
+        assert steps.off_cycles(time, drain, load, 0.0, PERIOD) == 3
+
+    def test_drain_and_load_not_swapped(self):
+        time, drain = pulses([0.5] * 4)
+        load = np.full_like(time, 0.2)
+        assert steps.off_cycles(time, drain, load, 0.0, PERIOD) == 0
+        assert steps.off_cycles(time, load, drain, 0.0, PERIOD) == 0
+        assert steps.off_cycles(time, drain, np.full_like(time, 0.7), 0.0, PERIOD) == 4
+
+    def test_garbled(self):
+        time, drain = pulses([1.0] * 4)
+        load = np.full_like(time, 0.1)
+        load[100] = np.nan
+        with pytest.raises(measure.MeasureError):
+            steps.off_cycles(time, drain, load, 0.0, PERIOD)
+
+
+class TestLowestPeakShare:
+    def test_share(self):
+        time, value = pulses([10.0] * 20 + [8.0, 2.0, 6.0])
+        assert steps.lowest_peak_share(time, value, 20 * PERIOD, PERIOD) == pytest.approx(20.0, rel=1e-3)
+
+    def test_median_before(self):
+        # one tall period before the change must not set the reference
+        time, value = pulses([10.0] * 19 + [100.0] + [5.0, 5.0])
+        assert steps.lowest_peak_share(time, value, 20 * PERIOD, PERIOD) == pytest.approx(50.0, rel=1e-3)
+
+    def test_too_little_before(self):
+        time, value = pulses([10.0] * 25)
+        with pytest.raises(measure.MeasureError):
+            steps.lowest_peak_share(time, value, 10 * PERIOD, PERIOD)
+
+    def test_nothing_before(self):
+        time, value = pulses([0.0] * 20 + [1.0] * 3)
+        with pytest.raises(measure.MeasureError):
+            steps.lowest_peak_share(time, value, 20 * PERIOD, PERIOD)
