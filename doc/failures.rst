@@ -377,6 +377,65 @@ level before the step, is the loop's response, since the drift is the same in bo
 recorded run the run without the step lost 14.9 mV over 0.3 s and wandered by about 3 mV, and
 the difference kept a ripple of about 0.2 mV.
 
+Full-scale code changes cut M1 off
+----------------------------------
+
+Each off branch of the trim bank holds its bottom plate near vdd through a holder of about 10 pA,
+and the branch's switch pulls it to vss within microseconds once its code bit rises. A change from
+code 0 to 63 therefore moves every switched plate of all three banks by about vdd at once. Nothing
+holds either pin at that speed, so both pins fall, and Cg carries XI's step onto M1's gate. The
+code-change bench (``hooxal/codechange.py``) shows it. It drives the motional arm with a sine
+current beside C0, the board and its pad diodes, sets the current's amplitude with a servo on the
+arm's power balance during 12 ms, changes the code and runs 10 ms more at 40 points a cycle. M1
+counts as off in a period when its peak drain current stays below the mean current that M2
+sources into XO. On the bank as it stood (``signoff sim signoff/hooxal.toml codechange --at
+code=0,63 -j 2``, schematic bank and squarer input, extracted reference, core and regulator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - XI lowest / top margin
+     - XO lowest / top margin
+     - M1 off
+   * - 0 to 63
+     - tt
+     - -347 / 853 mV
+     - -149 / -57 mV
+     - 7.05 ms
+   * - 0 to 63
+     - slow_cold
+     - -470 / 937 mV
+     - 66 / -51 mV
+     - 9.95 ms (the whole run)
+   * - 0 to 63
+     - fast_hot
+     - -196 / 714 mV
+     - -356 / -64 mV
+     - 2.56 ms
+   * - 63 to 0
+     - tt
+     - 160 / 570 mV
+     - -1 / 740 mV
+     - 0
+   * - 63 to 0
+     - slow_cold
+     - 23 / 704 mV
+     - 115 / 474 mV
+     - 0
+   * - 63 to 0
+     - fast_hot
+     - 219 / 390 mV
+     - -6 / 1011 mV
+     - 0
+
+The top margin is the distance of the highest point below vdd. A change from 63 to 0 raises both
+pins' swing at once, since the motional current is the same and the load is smaller, so the
+regulator then lowers M1 and M2 together to 0.1 to 0.25% of M1's peak before the change. That is
+the amplitude loop at work and is not counted as M1 off. The same runs at 80 points a cycle at tt
+moved the pins' lowest points by at most 6 mV and M1's off time from 7.05 to 7.23 ms.
+
 Plan figures against simulation
 -------------------------------
 
