@@ -6,13 +6,13 @@ p = dict(
     unit=6.65,
     fixed_n=43,
     sw_w=[0.42, 0.42, 0.42, 0.5, 1.0, 2.0], sw_l=1,
-    hold_w=0.42, hold_l=1,
-    en_w=0.42, en_l=0.15,
     bias_w=0.42, bias_l=20,
     diode_w=0.42*120, diode_l=1, diode_nf=120,
     inv_nw=0.42, inv_pw=0.42, inv_l=0.5,
-    sinv_nw=0.42, sinv_pw=0.42, sinv_l=0.5,
-    st_nw=2, st_nl=20, st_pw=2, st_pl=16,
+    up_w=0.42, up_l=0.5,
+    pull_w=0.42, pull_l=1,
+    down_w=0.42, down_l=1,
+    miller=32, ground=5 / 3, kick=1 / 3, kick_from=2,
     wire_x=[1e-15, 1e-15, 1e-15, 1e-15, 2e-15, 3e-15],
 )
 
@@ -75,22 +75,34 @@ sw_why = ["minimum, loss negligible"] * 3 + ["quarter of msb switch", "half of m
 
 x0 = 200
 nfet("MB", x0, -400, p["bias_w"], p["bias_l"], "vh", "vbn", "vss", "vss", "l=20, about 1.2 na")
-pfet("MD", x0 + 400, -400, p["diode_w"], p["diode_l"], "vh", "vh", "vdd", "vdd", "120 holder fingers, about 10 pa each", nf=p["diode_nf"])
+pfet("MD", x0 + 400, -400, p["diode_w"], p["diode_l"], "vh", "vh", "vdd", "vdd", "120 fingers, each pull-up finger copies one, about 10 pa", nf=p["diode_nf"])
 
 for k in range(6):
     bx = 1400 * k
-    t, tb, g, x = f"trim{k}", f"tb{k}", f"g{k}", f"x{k}"
-    sp, sn, h = f"sp{k}", f"sn{k}", f"h{k}"
+    t, tb, tbb, g, x = f"trim{k}", f"tb{k}", f"tbb{k}", f"g{k}", f"x{k}"
+    sp = f"sp{k}"
     by = 0
     pfet(f"MIP{k}", bx, by, p["inv_pw"], p["inv_l"], tb, t, "vdd", "vdd", "minimum, static input")
     nfet(f"MIN{k}", bx, by + 160, p["inv_nw"], p["inv_l"], tb, t, "vss", "vss", "minimum, static input")
-    pfet(f"MGP{k}", bx + 300, by - 120, p["sinv_pw"], p["sinv_l"], sp, tb, "vdd", "vdd", "minimum, starved below")
-    pfet(f"MSP{k}", bx + 300, by, p["st_pw"], p["st_pl"], g, "vbp", sp, "vdd", "about 6 na, rise of microseconds")
-    nfet(f"MSN{k}", bx + 300, by + 160, p["st_nw"], p["st_nl"], g, "vbn", sn, "vss", "about 5 na, fall of microseconds")
-    nfet(f"MGN{k}", bx + 300, by + 280, p["sinv_nw"], p["sinv_l"], sn, tb, "vss", "vss", "minimum, starved above")
+    pfet(f"MKP{k}", bx + 150, by, p["inv_pw"], p["inv_l"], tbb, tb, "vdd", "vdd", "minimum, rises after the pull-down lets go")
+    nfet(f"MKN{k}", bx + 150, by + 160, p["inv_nw"], p["inv_l"], tbb, tb, "vss", "vss", "minimum")
+    pfet(f"MGP{k}", bx + 300, by - 120, p["up_w"], p["up_l"], sp, tb, "vdd", "vdd", "minimum, enables the pull-up")
+    pfet(f"MSP{k}", bx + 300, by, p["pull_w"], p["pull_l"], g, "vh", sp, "vdd", "one diode finger, about 10 pa, sets the ramp")
+    nfet(f"MGN{k}", bx + 300, by + 160, p["down_w"], p["down_l"], g, tb, "vss", "vss", "strong in the off state, leaks about 2 pa at fast_hot")
     nfet(f"MS{k}", bx + 700, by + 160, p["sw_w"][k], p["sw_l"], x, g, "vss", "vss", sw_why[k])
-    pfet(f"MH{k}", bx + 700, by - 200, p["hold_w"], p["hold_l"], h, "vh", "vdd", "vdd", "one diode finger, about 10 pa")
-    pfet(f"MEN{k}", bx + 700, by - 80, p["en_w"], p["en_l"], x, g, h, "vdd", "minimum, light load on off node")
+    text("no holder on x, so an off x settles with its troughs at vss and a switch closing moves it little", bx + 700, by + 260)
+    miller = 2 ** k / p["miller"]
+    side = u * miller ** 0.5
+    mim(f"CM{k}", bx + 1000, by + 40, round(side, 3), round(side, 3), g, x)
+    text(f"1/{p['miller']} of the branch, x falls at the pull-up over it", bx + 1030, by + 30)
+    kick = miller * p["kick"] if k >= p["kick_from"] else 0
+    side = u * (miller * (p["ground"] + p["kick"]) - kick) ** 0.5
+    mim(f"CG{k}", bx + 1000, by - 100, round(side, 3), round(side, 3), g, "vss")
+    text("with ck, twice cm to ground, so g carries a third of x's swing", bx + 1030, by - 110)
+    if kick:
+        side = u * kick ** 0.5
+        mim(f"CK{k}", bx + 1000, by - 240, round(side, 3), round(side, 3), g, tbb)
+        text("lifts g a ninth of vdd at once, short of the ramp", bx + 1030, by - 250)
     cap(f"CW{k}", bx + 1150, by + 160, fmt(p["wire_x"][k]), x, "vss")
     text("wire estimate", bx + 1180, by + 150)
     n = 2 ** k

@@ -202,14 +202,16 @@ def transient(setup, code, new_code, squarer, start_current, arm_dc, xi_start, p
         raise spice.SimulationError("the whole circuit's top or clock load has changed")
     m1_current = drain_vector(m1, "nfet")
     m2_currents = [drain_vector(device, "pfet") for device in m2]
-    gates = "\n".join(f"meas tran gate{bit}_end find v(xdut.xbankxi.g{bit}) at={stop:.6e}" for bit in range(6))
+    banks = " ".join(f"v(xdut.xbankxi.{node}{bit})" for node in ("g", "x") for bit in range(6))
+    gates = "\n".join(f"meas tran gate{bit}_end find v(xdut.xbankxi.g{bit}) at={stop:.6e}\n"
+                      f"meas tran plate{bit}_end find v(xdut.xbankxi.x{bit}) at={stop:.6e}" for bit in range(6))
     deck = setup.preamble(f"* codechange: trim code {code} to {new_code} under a motional current") + f"""
 {bench_top()}
 {circuit}
 Xc0 xo xi crystal_static
 {drive(start_current, at, arm_dc)} v(xi)={xi_start:.6g}
 .options method=trap
-.save v(xi) v(xo) v(aenv) v(d2) v(xdut.xbankxi.g0) v(xdut.xbankxi.g1) v(xdut.xbankxi.g2) v(xdut.xbankxi.g3) v(xdut.xbankxi.g4) v(xdut.xbankxi.g5) {m1_current} {" ".join(m2_currents)}
+.save v(xi) v(xo) v(aenv) v(d2) {banks} {m1_current} {" ".join(m2_currents)}
 .tran {step:.6e} {stop:.6e} 0 {step:.6e}
 .control
 set num_threads=1
@@ -220,14 +222,17 @@ let im2 = {" + ".join(m2_currents)}
 wrdata codechange_tran.txt v(xi) v(xo) im1 im2 v(aenv) v(d2)
 .endc
 """
-    found = spice.run(setup, "codechange_tran", deck, [f"gate{bit}_end" for bit in range(6)], minutes=15)
+    wanted = [f"{name}{bit}_end" for name in ("gate", "plate") for bit in range(6)]
+    found = spice.run(setup, "codechange_tran", deck, wanted, minutes=15)
+    # a switch gate still at its old rail means the code never reached the bank; a slow ramp may not be done
     for bit in range(6):
         on = (new_code >> bit) & 1
         level = found[f"gate{bit}_end"]
-        if (on and level < setup.vdd - codestep.GATE_MARGIN) or (not on and level > codestep.GATE_MARGIN):
-            raise measure.MeasureError(f"the switch gate of bit {bit} ends at {level:.3f} V, not at its new rail")
+        if on != (level > codestep.GATE_MARGIN):
+            raise measure.MeasureError(f"the switch gate of bit {bit} ends at {level:.3f} V, on its old side")
+    plates = [found[f"plate{bit}_end"] for bit in range(6) if (new_code >> bit) & 1]
     time, waves = spice.read_table(setup.folder / "codechange_tran.txt", 6)
-    return at, time, waves
+    return at, time, waves, max(plates) if plates else None
 
 
 def main():
@@ -242,7 +247,7 @@ def main():
     start_current = START_THERMALS * thermal / abs(admittance.xi_per_arm_current(*y))
     # the pad bias moves XI's DC by only a few mV over the run, so XI starts from the DC that osc takes
     xi_start = op["xi_dc"] - osc.xi_shift(SWING_THERMALS * thermal, setup.temp)
-    at, time, (xi, xo, im1, im2, amplitude, inphase) = transient(setup, code, new_code, squarer, start_current,
+    at, time, (xi, xo, im1, im2, amplitude, inphase), plate = transient(setup, code, new_code, squarer, start_current,
                                                                  op["arm_dc"], xi_start, points, m1, m2)
     used = codestep.cpu_seconds() - used
 
@@ -273,6 +278,8 @@ def main():
     print(f"m1_off_cycles = {off}")
     print(f"m1_off_ms = {off * PERIOD * 1e3:.4g}")
     print(f"m1_peak_low_pct = {share:.4g}")
+    if plate is not None:
+        print(f"xi_bank_plate_mv = {plate * 1e3:.4g}")
 
 
 if __name__ == "__main__":
