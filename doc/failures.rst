@@ -436,6 +436,82 @@ regulator then lowers M1 and M2 together to 0.1 to 0.25% of M1's peak before the
 the amplitude loop at work and is not counted as M1 off. The same runs at 80 points a cycle at tt
 moved the pins' lowest points by at most 6 mV and M1's off time from 7.05 to 7.23 ms.
 
+Each switch now closes on a Miller ramp. A MIM of a 32nd of the branch (C_m) joins the switch's
+gate to its bottom plate, and the gate is pulled up by one finger of the bank's diode, about
+10 pA, so the plate falls at 10 pA over C_m and the pin takes 32 times 10 pA from each branch that
+is ramping. In the off state an nfet of W 0.42 L 1 holds the gate at vss. A first cut with C_m
+alone failed: the gate, held by 10 pA only, followed the plate's swing almost whole, and in each
+trough the off pull-down conducted backwards (its gate at vss, its drain below it) and pumped the
+gate up, so the ramp ran fast. At tt it still took XI to -191 mV and M1 off for 4.3 ms, and a
+later version with this fault alone left M1 off for 0.21 ms at fast_hot (both by hand from the
+bench's deck). The gate now has twice C_m to ground, so it carries a third of the swing. Part of
+that capacitance comes from a second inverter's output on bits 2 to 5, which lifts the gate by a
+ninth of vdd as the pull-down lets go and shortens the wait before the ramp.
+
+The holders that kept the off plates near vdd are gone. With them, every off plate sat near
+1.56 V at tt, and a ramp of any speed had to move that charge through XI's pad bias, which
+supplies only tens of pA. In the first cut XI's DC fell by about 0.4 V over the 10 ms after the
+change and was still falling. Without a holder an off plate settles with its troughs just below
+vss, where its switch conducts backwards, at 0.13 to 0.2 V mean at tt, and the ramp moves only
+that. The holders also made most of the off-state loss: bank loss at code 0 fell from 1.84 to
+0.02 nS at tt. A bank with no holders and the old fast switches left M1 off for 0.37 ms at tt (by
+hand), so the ramp is still needed.
+
+On the mended bank the same bench gives (same command, schematic bank and squarer input,
+extracted reference, core and regulator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - XI lowest / top margin
+     - XO lowest / top margin
+     - M1 off
+   * - 0 to 63
+     - tt
+     - 373 / 763 mV
+     - 610 / 686 mV
+     - 0
+   * - 0 to 63
+     - slow_cold
+     - 210 / 845 mV
+     - 763 / 434 mV
+     - 0
+   * - 0 to 63
+     - fast_hot
+     - 491 / 668 mV
+     - 374 / 963 mV
+     - 0
+   * - 63 to 0
+     - tt
+     - 157 / 629 mV
+     - -4 / 400 mV
+     - 0
+   * - 63 to 0
+     - slow_cold
+     - 7 / 721 mV
+     - 11 / 200 mV
+     - 0
+   * - 63 to 0
+     - fast_hot
+     - 220 / 459 mV
+     - -12 / 600 mV
+     - 0
+
+After a change from 0 to 63, M1's lowest peak is 90, 99.9 and 78% of its peak before the change
+at tt, slow_cold and fast_hot. A change from 63 to 0 releases every plate at vss at once. Each
+jumps to its off level within a few periods, a fast step up of both pins, and the regulator then
+cuts the core as before. The runs take 1.5 to 1.9 CPU minutes each. The bank-step bench (outside
+CI, ``signoff sim outside/bankstep.toml bankstep --at code=0,63 -j 1``, one schematic bank with a
+0.3 V sine on its pin) gives the time until the bank's capacitance stays within 1% of a unit of its
+final value. From code 0 to 63 this is 11.2 ms at tt, 16.1 ms at slow_cold and 8.2 ms at fast_hot,
+with a loss of up to 287, 328 and 274 nS per bank while the plates ramp. From 63 to 0 it is at most
+0.17 ms. The bank loss row now reads at most 1.46, 2.06 and 1.11 nS (bank, schematic). The model's
+trim figures, taken by hand with its own functions on the pins' AC of the extracted macro, are a
+span of 92.3, 89.6 and 94.7 ppm (97.0, 94.3 and 99.2 before), a largest step of 2.31, 2.29 and
+2.32 ppm, and production residuals of -0.94 to +0.99, -1.14 to +1.10 and -0.84 to +0.86 ppm.
+
 Plan figures against simulation
 -------------------------------
 
@@ -472,12 +548,6 @@ Open weaknesses
 
 These were found in the block benches and are not mended yet.
 
-- A released bank branch recovers at about 10 pA over its capacitance, about 0.3 s for the MSB,
-  and a code change pulled a weakly held pin from 0.5 V to -0.28 V in the bank's own bench. In the
-  whole circuit at fast_hot (codestep, extracted) XI fell by 245 and 331 mV at the steps from 32
-  to 24 and from 31 to 32 and never below 141 mV, while XO dipped to 107 mV in the step from 31
-  to 32. XI's DC then fell by about 4 mV some 45 ms after the change from 31 to 32, which fits a
-  released branch's holder current ending as its node reaches vdd.
 - The ESR-step bench's envelope difference rises to 63% of its step in 52 ms, as the describing
   function's slope predicts, but then creeps from 2.3 mV at 64 ms to 3.4 mV at the end of the
   0.3 s run instead of settling with one time constant, and its ripple of about 0.2 mV is 6% of the
@@ -485,8 +555,9 @@ These were found in the block benches and are not mended yet.
   so the run's printed final level (3.0 mV above the start) and overshoot (19.7%) are not
   established. Whether the tail comes from the 100 points a cycle or from a slow node of the
   circuit is not known.
-- The bank's off nodes carry about 3 fF each whatever the branch size, which makes the LSB
-  step 89.6 fF and the 31 to 32 step 0.12 LSB large at tt (bank AC, schematic).
+- Besides its Miller capacitor, which scales with the branch, each off node of the bank carries
+  about 3 fF whatever the branch size, which makes the LSB step 87.7 fF and the 31 to 32 step
+  0.10 LSB large at tt (bank AC, schematic).
 - The reference's start-up gate is held high by an off lvt pfet's leakage, between about
   0.01 pA at slow_cold and 1.3 nA at fast_hot. Twelve fixed seeds at slow_cold and at fast_hot
   all started and settled within 8.5 us after the 10 us ramp (refstart, project row
