@@ -386,7 +386,9 @@ code 0 to 63 therefore moves every switched plate of all three banks by about vd
 holds either pin at that speed, so both pins fall, and Cg carries XI's step onto M1's gate. The
 code-change bench (``hooxal/codechange.py``) shows it. It drives the motional arm with a sine
 current beside C0, the board and its pad diodes, sets the current's amplitude with a servo on the
-arm's power balance during 12 ms, changes the code and runs 10 ms more at 40 points a cycle. M1
+arm's power balance during 12 ms, changes the code and runs 10 ms more at 40 points a cycle.
+Its XI amplitude before the change is within 5 mV of the model bench's at codes 0 and 63 at every
+corner. M1
 counts as off in a period when its peak drain current stays below the mean current that M2
 sources into XO. On the bank as it stood (``signoff sim signoff/hooxal.toml codechange --at
 code=0,63 -j 2``, schematic bank and squarer input, extracted reference, core and regulator):
