@@ -11,12 +11,12 @@ admittance, taken by AC at the operating point, because its edges would triple t
 
 M1 counts as off in a period when its peak drain current stays below the mean current that M2
 sources into XO in the same period: M1 then cannot hold XO, which runs up to vdd. The regulator
-may lower both together, and that is not counted.
+may lower both together, and that is not counted. A switch that closes on a slow ramp may still be
+moving at the end of the run, so the highest of XI's switched plates is printed then.
 """
 
 import math
 import re
-import resource
 
 import numpy as np
 
