@@ -504,7 +504,8 @@ extracted reference, core and regulator):
 After a change from 0 to 63, M1's lowest peak is 90, 99.9 and 78% of its peak before the change
 at tt, slow_cold and fast_hot. A change from 63 to 0 releases every plate at vss at once. Each
 jumps to its off level within a few periods, a fast step up of both pins, and the regulator then
-cuts the core as before. The runs take 1.5 to 1.9 CPU minutes each. The bank-step bench (outside
+cuts the core as before. The runs take 1.5 to 1.9 CPU minutes each, and at 80 points a cycle the
+figures at tt moved by at most 10 mV. The bank-step bench (outside
 CI, ``signoff sim outside/bankstep.toml bankstep --at code=0,63 -j 1``, one schematic bank with a
 0.3 V sine on its pin) gives the time until the bank's capacitance stays within 1% of a unit of its
 final value. From code 0 to 63 this is 11.2 ms at tt, 16.1 ms at slow_cold and 8.2 ms at fast_hot,
