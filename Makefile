@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 PACKAGES := numpy scipy matplotlib pytest
 PYTHON_EXE ?= python3
 
-.PHONY: all install netlists layout osc size crossings growth codestep loopstep datasheet test check clean
+.PHONY: all install netlists layout osc size crossings growth rise codestep loopstep datasheet test check clean
 
 all: install osc
 
@@ -64,7 +64,17 @@ crossings: install netlists layout
 
 # envelope growth from the start-up operating point against rneg's AC, outside CI
 growth: install netlists layout
-	signoff sim outside/growth.toml growth --corner tt --samples 0 --out build/growth
+	signoff sim outside/growth.toml growth --corner tt --samples 0 --out build/growth/tt
+	signoff sim outside/growth.toml growth --corner slow_cold --samples 0 --out build/growth/slow_cold
+
+# the whole circuit's growth from about 20 mV to its steady amplitude against the model, outside CI;
+# the two corners run side by side for one to two hours
+rise: install netlists layout
+	@mkdir -p build/rise
+	signoff sim outside/growth.toml rise --corner tt --samples 0 --out build/rise/tt > build/rise/tt.log 2>&1 & tt=$$!; \
+	signoff sim outside/growth.toml rise --corner slow_cold --samples 0 --out build/rise/slow_cold > build/rise/slow_cold.log 2>&1 & cold=$$!; \
+	wait $$tt; first=$$?; wait $$cold; second=$$?; \
+	cat build/rise/tt.log build/rise/slow_cold.log; test $$first -eq 0 -a $$second -eq 0
 
 # the datasheet's plots from the model and rneg benches at the three corners, outside CI
 RNEG_CODES := 0,8,16,24,32,40,48,56,63
