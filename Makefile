@@ -68,7 +68,7 @@ growth: install netlists layout
 	signoff sim outside/growth.toml growth --corner slow_cold --samples 0 --out build/growth/slow_cold
 
 # the whole circuit's growth from about 20 mV to its steady amplitude against the model, outside CI;
-# the two corners run side by side for one to two hours
+# the two corners run side by side for three to four hours
 rise: install netlists layout
 	@mkdir -p build/rise
 	signoff sim outside/growth.toml rise --corner tt --samples 0 --out build/rise/tt > build/rise/tt.log 2>&1 & tt=$$!; \

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import codestep, crystal, describing, measure, spice, steps
+from . import codestep, crystal, describing, measure, rise, spice, steps
 
 PERIOD = describing.PERIOD
 CODE = describing.CODE
@@ -35,14 +35,14 @@ def crystal_with_step(esr_after, at):
     return "\n".join(body)
 
 
-def transient(setup, name, code, esr, esr_after, start, kick, after_cycles, points):
+def transient(setup, name, code, esr, esr_after, start, kick, after_cycles, points, squarer):
     at = BEFORE_CYCLES * PERIOD
     stop = at + after_cycles * PERIOD
     step = PERIOD / points
     ics = " ".join(f"v({node})={value:.6g}" for node, value in start.items())
     deck = setup.preamble(f"* loopstep: ESR from {esr:g} to {esr_after:g} ohm at the equilibrium") + f"""
 {crystal_with_step(esr_after, at)}
-{describing.whole_circuit(code)}
+{rise.circuit(code, squarer)}
 Xxtal xo xi crystal_esr_step esr={esr:g} kick={kick:.6g}
 .ic {ics}
 .options method=trap
@@ -85,6 +85,7 @@ def main():
     esr_after = spice.number(setup.params.get("new_esr", NEW_ESR))
     after_cycles = int(spice.number(setup.params.get("cycles", AFTER_CYCLES)))
     points = int(spice.number(setup.params.get("points", POINTS_PER_CYCLE)))
+    squarer = int(spice.number(setup.params.get("squarer", 1)))
 
     _, start, kick = codestep.equilibrium_start(setup, code, esr)
     at = BEFORE_CYCLES * PERIOD
@@ -92,7 +93,7 @@ def main():
     # the same run without the step, run beside it, carries the drift of the start
     used = codestep.cpu_seconds()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(transient, setup, name, code, esr, after, start, kick, after_cycles, points)
+        runs = [pool.submit(transient, setup, name, code, esr, after, start, kick, after_cycles, points, squarer)
                 for name, after in (("loopstep_step", esr_after), ("loopstep_base", esr))]
         (time, xi), (base_time, base_xi) = (run.result() for run in runs)
     used = codestep.cpu_seconds() - used
@@ -112,6 +113,7 @@ def main():
 
     print(f"cpu_minutes = {used / 60:.4g}")
     print(f"trap_error_ppm = {codestep.trap_error_ppm(points):.4g}")
+    print(f"squarer = {squarer}")
     print(f"run_after_step_ms = {(time[-1] - at) * 1e3:.5g}")
     print(f"net_drift_ohm = {drift:.4g}")
     print(f"base_drift_mv = {(base_amplitudes[-BLOCK_CYCLES:].mean() - base_amplitudes[early].mean()) * 1e3:.4g}")

@@ -9,7 +9,9 @@ from . import admittance, codestep, crystal, describing, measure, spice, startup
 PERIOD = describing.PERIOD
 CODE = describing.CODE
 START = 0.02
-POINTS_PER_CYCLE = 100
+# at 100 points a cycle M1's and the detector's pulses read 14 kohm too much negative resistance at
+# 280 mV at tt, at 200 points 2 kohm
+POINTS_PER_CYCLE = 200
 SHARES = (0.5, 0.9, 0.99)
 # the first cycles carry the kick's own transient and the follower's settling from the operating point
 SKIP_CYCLES = 40
@@ -26,8 +28,8 @@ CURVE_AMPLITUDES = (0.02, 0.03, 0.05, 0.1, 0.15, 0.25)
 def circuit(code, squarer):
     """The whole circuit, or without the squarer, whose clock edges cut the time step twice a cycle.
 
-    With the squarer the run costs about three times as much, and at 100 points a cycle the steps
-    after each edge damp the crystal by about 25 kohm at tt (see the design failures).
+    With the squarer the run costs about three times as much, and at 100 points a cycle the
+    integration around those cuts takes about 25 kohm off the negative resistance at 100 mV at tt.
     """
     if squarer:
         return describing.whole_circuit(code)
