@@ -145,7 +145,8 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        fed from vbn and vbp through half-unit stacks.
      - the project row ``squarer_kickback`` (ripple on vbn and vbp at most 10 uV,
        ``benches/squarer_kick.sp``) and the growth bench (``make growth``), run once outside CI:
-       415.8 kohm from the envelope's growth at tt and mid code against 416.2 kohm by AC.
+       415.8 kohm from the envelope's growth at tt and mid code against 416.2 kohm by AC, and
+       298.3 against 298.6 kohm at slow_cold.
    * - 15
      - The amplitude rows at mid code hide the extreme codes, where the core needs the least and
        the most gm.

@@ -377,6 +377,61 @@ level before the step, is the loop's response, since the drift is the same in bo
 recorded run the run without the step lost 14.9 mV over 0.3 s and wandered by about 3 mV, and
 the difference kept a ripple of about 0.2 mV.
 
+Coarse time steps read as a slow start-up tail
+----------------------------------------------
+
+A growth of the whole circuit at tt with the typical ESR of 27 kohm (code 32, extracted,
+trapezoidal at 100 points a cycle, from about 20 mV on XI at the start-up operating point, 320 ms)
+grew at a net resistance about 20 kohm below the describing function's at every amplitude from
+30 to 280 mV. It reached 285 mV in 282 ms against the model's 219 ms, and at 320 ms, at 292 mV,
+still grew at 7.1 kohm against about 23 kohm. No slow node lags. vbcore was 0.891 V there, and
+the describing function gives 0.892 V at 292 mV (its 0.918 V belongs to the 314 mV equilibrium
+at 30 kohm).
+
+Started at 100 mV with every slow node at the describing function's state for 100 mV, as the osc
+bench starts at the equilibrium, the whole circuit showed the same shortfall within 100 cycles,
+while M1's gate, vbcore, the detector's gate and the filter node stayed within 0.3 mV of the
+describing function's values (run by hand, tt, extracted). The shortfall fell as the step was
+refined. The table gives the negative resistance from the envelope over cycles 40 to 100 (40 to
+60 for the whole circuit at 1000 points), against 278.0 kohm from the describing function.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points a cycle
+     - Whole circuit
+     - Without the squarer
+   * - 100
+     - 247.7 kohm
+     - 271.3 kohm
+   * - 200
+     - 263.9 kohm
+     - 268.3 kohm
+   * - 300
+     - 269.9 kohm
+     -
+   * - 1000
+     - 274.9 kohm
+     - 273.5 kohm
+
+At 100 points ngspice rejected 681 steps in 100 cycles with the squarer and none without it,
+because every clock edge cuts the step, and the integration around those cuts takes energy from
+the crystal. At 1000 points the squarer changes the rate by less than 1%. Without the squarer the
+error changes sign at large amplitude, where M1's and the detector's currents flow in short
+pulses at XI's peaks. At 280 mV (60.9 kohm from the describing function) the envelope over
+cycles 40 to 200 read 77.0 kohm at 100 points and 65.1 kohm at 200 without the squarer, and
+63.5 kohm for the whole circuit at 1000.
+
+XO's DC does leave the describing function's value during growth, without changing the rate.
+While gm exceeds what pays the ESR, XO swings 1.2 times XI at 122 degrees at 100 mV, where the
+core's bench drives 0.59 times at 180 degrees. The follower output holds XO's peaks, so XO's DC
+settled 53 mV below the bench's (0.992 against 1.045 V) with M1's gate DC unchanged.
+
+The describing function therefore stands for the start-up, loop and amplitude figures, and the
+circuit is unchanged. The rise bench runs the circuit's own growth from 20 mV without the squarer
+at 200 points a cycle (0.6 CPU-s a cycle, against 0.86 for the whole circuit at 100), and the
+ESR-step bench takes the same choice as a parameter (``squarer=0``).
+
 Plan figures against simulation
 -------------------------------
 
@@ -424,8 +479,10 @@ These were found in the block benches and are not mended yet.
   0.3 s run instead of settling with one time constant, and its ripple of about 0.2 mV is 6% of the
   step. The final level is extrapolated from the last three 15 ms windows, which the ripple bends,
   so the run's printed final level (3.0 mV above the start) and overshoot (19.7%) are not
-  established. Whether the tail comes from the 100 points a cycle or from a slow node of the
-  circuit is not known.
+  established. No slow node lags in the start-up growth (see the coarse time steps above), while
+  at 100 points a cycle with the squarer the integration's own loss moves with the amplitude and
+  over the run, which fits the creep. The bench takes ``squarer=0`` and ``points=200`` for a run
+  that would tell the two apart, and that run has not been made.
 - The bank's off nodes carry about 3 fF each whatever the branch size, which makes the LSB
   step 89.6 fF and the 31 to 32 step 0.12 LSB large at tt (bank AC, schematic).
 - The reference's start-up gate is held high by an off lvt pfet's leakage, between about

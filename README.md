@@ -77,8 +77,9 @@ reference manual, with the supply current by block, the trim, the production pro
 the amplitude loop, the jitter estimate and the layout, and its plots in `doc/plots/`. The amplitude is the describing function's (`hooxal/model.py`), solved
 at the worst-case ESR of 30 kohm. osc starts its whole-circuit transient at the same equilibrium
 with the crystal's nominal motional values and that ESR, and its transient amplitude agrees with
-the describing function to 1 mV. The envelope's growth from the start-up operating point at tt
-(`make growth`, once, outside CI) gives 415.8 kohm against 416.2 kohm by AC at mid code. A step
+the describing function to 1 mV. The envelope's growth from the start-up operating point
+(`make growth`, once, outside CI) gives 415.8 kohm against 416.2 kohm by AC at mid code at tt,
+and 298.3 against 298.6 kohm at slow_cold. A step
 of the ESR from 30 to 27 kohm at tt (`make loopstep`, once) rises to 63% of its amplitude step in
 52 ms against 51 ms from the loop's linearisation, then creeps instead of settling, so its printed
 overshoot of 19.7% is not established (`doc/datasheet.rst`). Trim code changes at fast_hot and tt
