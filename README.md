@@ -188,6 +188,8 @@ configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs w
 runs `make check`. These targets run outside CI and their results are recorded: `make size` (the
 corner sizing, `hooxal/sizing_result.txt`), `make crossings` (`doc/crossings.rst`),
 `make growth` (the envelope's growth against the AC negative resistance, above),
+`make rise` (the circuit's own growth from 20 mV to its steady amplitude against the model's
+envelope, `outside/growth.toml`),
 `make codestep` (trim code changes from the equilibrium, `outside/codestep.toml`),
 `make loopstep` (the amplitude loop's response to a step of the ESR, `outside/loopstep.toml`) and
 `make datasheet` (the model bench at the three corners and the rneg bench at nine codes, then the
