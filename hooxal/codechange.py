@@ -20,17 +20,15 @@ import re
 
 import numpy as np
 
-from . import admittance, codestep, crystal, describing, measure, osc, spice, steps
+from . import admittance, codestep, crystal, describing, measure, spice, steps
 
 FREQ = describing.FREQ
 PERIOD = describing.PERIOD
 PRE = 12e-3
 POST = 10e-3
 POINTS_PER_CYCLE = 40
-# the servo starts from 10 UT at XI, below the amplitude that the regulator sets at every corner,
-# and XI's DC from its fall under 12 UT, near that amplitude
+# the servo starts from 10 UT at XI, below the amplitude that the regulator sets at every corner
 START_THERMALS = 10.0
-SWING_THERMALS = 12.0
 RAMP = 1e-3
 PROPORTIONAL = 0.03
 INTEGRAL = 30.0
@@ -245,8 +243,8 @@ def main():
     y, squarer, op = operating_point(setup, code)
     thermal = BOLTZMANN_OVER_Q * (setup.temp + 273.15)
     start_current = START_THERMALS * thermal / abs(admittance.xi_per_arm_current(*y))
-    # the pad bias moves XI's DC by only a few mV over the run, so XI starts from the DC that osc takes
-    xi_start = op["xi_dc"] - osc.xi_shift(SWING_THERMALS * thermal, setup.temp)
+    # the pad bias sinks or sources nA and moves XI's DC within a few ms, so XI starts at its DC at rest
+    xi_start = op["xi_dc"]
     at, time, (xi, xo, im1, im2, amplitude, inphase), plate = transient(setup, code, new_code, squarer, start_current,
                                                                  op["arm_dc"], xi_start, points, m1, m2)
     used = codestep.cpu_seconds() - used
