@@ -145,32 +145,26 @@ T {ut over that current; l 2 and w 0.5 keep it off the narrow-width bin} 640 111
 T {current limit} 0 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Mfla W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l87 lab=vdd}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l88 lab=vbl}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l88 lab=vbp}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l89 lab=fd}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l90 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 150 1600 0 0 {name=Mflb W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 1570 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 130 1600 0 0 {name=l92 lab=vbl}
+C {devices/lab_pin.sym} 130 1600 0 0 {name=l92 lab=vbp}
 C {devices/lab_pin.sym} 170 1630 0 1 {name=l93 lab=fd}
 C {devices/lab_pin.sym} 170 1600 0 1 {name=l94 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=Mflc W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1570 0 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l104 lab=vbl}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l104 lab=vbp}
 C {devices/lab_pin.sym} 320 1630 0 1 {name=l105 lab=fd}
 C {devices/lab_pin.sym} 320 1600 0 1 {name=l106 lab=vdd}
 T {three reference units, the most the follower can draw, above the peaks with which it recharges cxs} 340 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=Mrl W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l107 lab=vbp}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l108 lab=vss}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l109 lab=vbl}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l110 lab=vdd}
-T {about 0.7 mohm, keeps the limit's kick-back on its own gate node and off vbp} 40 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=Mcl W=4 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 280 1400 0 0 {name=l112 lab=vbl}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l112 lab=vbp}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l114 lab=vdd}
-T {0.4 pf of gate to vdd, which takes the kick} 340 1390 0 0 0.2 0.2 {}
+T {0.4 pf of gate to vdd on vbp beside the limit, which takes its kick-back} 340 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M1r W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=l95 lab=xs}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l96 lab=xs}

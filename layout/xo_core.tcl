@@ -15,8 +15,6 @@ set clamp_w 0.42
 set clamp_l 1.0
 set decouple_w 4.0
 set decouple_l 12.0
-set isolate_w 0.42
-set isolate_l 8.0
 set bottom_room 6.0
 set follower_w 1.0
 set follower_l 1.0
@@ -68,7 +66,6 @@ set pad_sink [mos_pins n $sink_w $pad_sink_l]
 set limit [mos_pins p $limit_w $limit_l]
 set clamp [mos_pins n $clamp_w $clamp_l]
 set decouple [mos_pins p $decouple_w $decouple_l]
-set isolate [mos_pins p $isolate_w $isolate_l]
 set rf [mos_pins p $rf_w $rf_l]
 set sink [mos_pins n $sink_w $sink_l]
 set core [mos_pins n $core_w $core_l]
@@ -334,8 +331,8 @@ foreach x [list $x_limit_a $x_limit_b $x_limit_c] {
 set y_fd [expr {$y_limit + $limit_track}]
 wire m2 0.26 [expr {$x_limit_a + $limit_sd - 0.13}] $y_fd [expr {$x_limit_c + $limit_sd + 0.13}] $y_fd
 wire m2 0.26 [expr {$x_follower + $follower_sd}] $y_fd [expr {$x_follower + $follower_sd}] $y_follower
-set y_vbl [expr {$y_limit + [dict get $limit gate]}]
-wire m1 0.23 [expr {$x_limit_a - [dict get $limit strip]}] $y_vbl [expr {$x_limit_c + [dict get $limit strip]}] $y_vbl
+set y_gates [expr {$y_limit + [dict get $limit gate]}]
+wire m1 0.23 [expr {$x_limit_a - [dict get $limit strip]}] $y_gates [expr {$x_limit_c + [dict get $limit strip]}] $y_gates
 
 # clamp M1r beside the follower, gate and drain on xs, source down to M1's source line
 set clamp_sd [dict get $clamp sd]
@@ -349,21 +346,20 @@ via via1 [expr {$x_clamp - $clamp_sd}] $y_vss_link
 wire m1 0.23 [expr {$x_sink + $sink_sd - 0.1}] $y_vss_link [expr {$x_clamp - $clamp_sd + 0.1}] $y_vss_link
 via via1 [expr {$x_sink + $sink_sd}] $y_vss_link
 
-# the limit's gate node vbl: Mrl from vbp and the gate capacitance Mcl, in a strip
-# of their own along the bottom with the strip's tap and vdd rail above them
-set isolate_sd [dict get $isolate sd]
+# vbp enters a strip along the bottom and rises to the limit's gates, with the gate capacitance
+# Mcl on the same strip and the strip's tap and vdd rail above them
 set decouple_sd [dict get $decouple sd]
 set decouple_track [expr {$decouple_w / 4.0}]
 set y_strip [expr {1.2 + [dict get $decouple poly]}]
 set y_strip_rail [expr {$y_strip + [dict get $decouple poly] + 0.485}]
 set x_decouple [expr {$vdd_x - 1.3 - [dict get $decouple diff]}]
 set x_riser [expr {$x_limit_a - [dict get $limit diff] - 1.0}]
-set x_isolate [expr {$x_riser - 1.0 - [dict get $isolate diff]}]
-rect nwell [expr {$x_isolate - [dict get $isolate diff] - 1.0}] 0.7 \
+set x_vbp [expr {$x_riser - 1.5}]
+rect nwell [expr {$x_riser - 1.0}] 0.7 \
     [expr {$x_decouple + [dict get $decouple diff] + 1.0}] [expr {$y_strip_rail + 1.0}]
-tap_line nsc nsd [expr {$x_isolate - [dict get $isolate diff] + 0.5}] $y_strip_rail \
+tap_line nsc nsd [expr {$x_riser + 0.6}] $y_strip_rail \
     [expr {$x_decouple + [dict get $decouple diff] - 0.5}] $y_strip_rail
-# the rail starts right of vbl's riser, and the tap's local interconnect carries vdd to the left
+# the rail starts right of the riser
 wire m2 0.4 [expr {$x_riser + 0.6}] $y_strip_rail [expr {$vdd_x + 0.2}] $y_strip_rail
 for {set x [expr {$x_riser + 1.2}]} {$x < $x_decouple + [dict get $decouple diff]} {set x [expr {$x + 2.0}]} {
     stack $x $y_strip_rail {mcon via1}
@@ -374,18 +370,16 @@ foreach side {-1 1} {
     via via1 $x [expr {$y_strip + $decouple_track}]
     wire m2 0.26 $x [expr {$y_strip + $decouple_track}] $x $y_strip_rail
 }
-device sky130_fd_pr__pfet_01v8 $x_isolate $y_strip [list w $isolate_w l $isolate_l guard 0]
-via via1 [expr {$x_isolate - $isolate_sd}] $y_strip
-wire m2 0.26 [expr {$x_isolate - $isolate_sd}] $y_strip [expr {$x_isolate - $isolate_sd}] [expr {$y_strip + 0.8}]
-wire m1 0.23 $x_isolate [expr {$y_strip - [dict get $isolate gate]}] $x_isolate 0
+via via1 $x_vbp $y_strip
+wire m2 0.26 $x_vbp $y_strip $x_vbp [expr {$y_strip + 0.8}]
 set y_gate_low [expr {$y_strip - [dict get $decouple gate]}]
 wire m1 0.23 [expr {$x_riser - 0.1}] $y_gate_low [expr {$x_decouple - [dict get $decouple strip]}] $y_gate_low
 via via1 $x_riser $y_gate_low
-wire m1 0.23 [expr {$x_isolate + $isolate_sd}] $y_strip [expr {$x_riser + 0.1}] $y_strip
+wire m1 0.23 [expr {$x_vbp - 0.1}] $y_strip [expr {$x_riser + 0.1}] $y_strip
 via via1 $x_riser $y_strip
-wire m2 0.26 $x_riser $y_gate_low $x_riser $y_vbl
-via via1 $x_riser $y_vbl
-wire m1 0.23 [expr {$x_riser - 0.1}] $y_vbl [expr {$x_limit_a - [dict get $limit strip]}] $y_vbl
+wire m2 0.26 $x_riser $y_gate_low $x_riser $y_gates
+via via1 $x_riser $y_gates
+wire m1 0.23 [expr {$x_riser - 0.1}] $y_gates [expr {$x_limit_a - [dict get $limit strip]}] $y_gates
 
 # xo and vdd down the right side
 wire m2 0.3 $xo_x [expr {$y_load - $track + 0.15}] $xo_x [expr {$y_follower + $follower_gate - 0.15}]
@@ -403,7 +397,7 @@ pin vss m1 [expr {$width / 2.0}] 0
 pin xi m3 [expr {$width - 0.3}] [expr {$cg_bottom - 0.4}]
 pin xo m2 $xo_x [expr {$y_follower + 2.0}]
 pin vbn m2 $x_sink 1.2
-pin vbp m2 [expr {$x_isolate - $isolate_sd}] [expr {$y_strip + 0.6}]
+pin vbp m2 $x_vbp [expr {$y_strip + 0.6}]
 pin vbcore m1 [expr {$x_first + 5 * $pitch}] [expr {$y_load + $gate}]
 
 finish xo_core
