@@ -8,9 +8,10 @@ from . import admittance, crystal, describing, measure, spice
 
 BOLTZMANN = 1.380649e-23
 POWER_ON_RAMP = 10e-6
-# the board's ESD diodes give no operating point near zero bias at slow_cold, so the ramp starts
-# at 0.3 V, below every threshold, where every block is still off
-POWER_ON_FROM = 0.3
+# the board's ESD diodes give no operating point near zero bias at slow_cold, and at 0.3 V there
+# the reference's resistor chain, held by junctions alone, leaves a singular matrix; the ramp starts
+# at 0.35 V, below every threshold, where every block is still off
+POWER_ON_FROM = 0.35
 POWER_ON_STOP = 100e-3
 POWER_ON_STEP = 20e-6
 POWER_ON_BAND = 0.01
@@ -68,7 +69,7 @@ def power_on(setup, code, op):
     """Time after the supply ramp ends until XI, XO, M1's gate and vbcore stay within 1% of their operating point.
 
     The crystal's arm is left out, because its growth is the envelope's part. A node that never gets
-    there gives the run's length.
+    there raises NotSettled.
     """
     deck = setup.preamble("* power-on, the arm left out") + f"""
 Vdd supply 0 pwl(0 {POWER_ON_FROM} {POWER_ON_RAMP:.6e} {{vdd}})
