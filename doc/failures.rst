@@ -377,6 +377,68 @@ level before the step, is the loop's response, since the drift is the same in bo
 recorded run the run without the step lost 14.9 mV over 0.3 s and wandered by about 3 mV, and
 the difference kept a ripple of about 0.2 mV.
 
+XI's DC held by tens of picoamperes
+-----------------------------------
+
+XI's DC came from one weak-inversion pfet (W 0.42 L 8) biased by a replica at about a tenth of the
+reference current, about 0.8 Gohm, whose reach was its own subthreshold current of tens of pA. A
+DC sink on XI with the whole macro at code 32 pulled XI from 0.95 V to below vss between 75 and
+100 pA at tt, so a humid board or a real I/O pad would have stopped the crystal. The pad bias is
+now a saturating source: Mxb (lvt, W 0.5 L 2) between XI and a diode Mxd one small vsg below
+vdd, its gate from a replica Mxra and Mxrb 17 times its width carrying one reference unit, so it
+saturates near a seventeenth of the reference current and is about 10 Mohm at rest. A sink swept
+on XI at code 32 (the leak bench's composed deck with its sink swept by hand, extracted core)
+takes XI out of the leak rows' window of 0.7 to 1.5 V at 3.1 nA at tt and 1.2 nA at slow_cold,
+and to below 0.2 V at 3.4 and 1.5 nA; a source on XI up to 19 nA leaves XI inside the window at
+both corners. The rest conductance costs negative resistance at start-up, which the ledger in
+``doc/margin.rst`` carries.
+
+The describing function first treated the pad bias as part of the linear network, at its
+conductance at rest. In oscillation it saturates and loads XI far less, so the core bench now
+servos XI's DC to zero mean pad current and the describing function adds the difference between
+the pad's in-phase conductance and its rest conductance (``gxi``, -51 nS at 333 mV at tt, core
+bench of the osc run) to the pins' admittance. Its regulator bench first held XI's DC at the
+operating point's value; with a pad of nA reach that drives the pad off its balance and pulses
+its replica, so that bench servos XI's DC too.
+
+XO at vdd lifted M1 into strong inversion
+-----------------------------------------
+
+With XO held at vdd, the follower and Rf lifted M1's gate into strong inversion, and the macro
+drew 181 uA at tt and 300 uA at fast_hot (operating point, XO tied through 1 ohm to vdd). A
+limiter in M1's source would have cost gm in its triode region. The follower's drain is now fed
+by three reference units (pfet W 2 L 4 each, gates on vbp), the most the follower can draw, and
+a diode M1r (nfet W 0.42 L 1) on the follower's output clamps xs where M1, 9 to 16 times M1r's
+width, draws about three times its start-up current. The first cut used two units, and the
+follower's drain then swung by 1.3 V each cycle as the limit engaged at XI's peaks and kicked vbp
+through the limiter's gate capacitance; three units keep it out of the limit in oscillation, and
+0.4 pF of gate capacitance (Mcl, pfet W 4 L 12) sits on vbp beside the limiter. The short bench
+(``benches/short.sp``, a 20 ms transient with each pin shorted through 1 ohm and no crystal)
+gives at most 1.38 uA at tt (XO to vdd) and 1.11 uA at slow_cold (project row ``short_supply``).
+
+A gate node isolated by a pfet that was off at slow_cold
+--------------------------------------------------------
+
+The first drawn core fed the limiter's gates from vbp through a pfet of W 0.42 L 8 with its gate
+at vss, about 0.7 Mohm at tt, meant to keep the limiter's kick-back on a gate node of its own.
+At slow_cold vbp sits at 0.62 V, below that pfet's threshold, so the pfet was off, the gate node
+floated up to 0.73 V on the well's leakage, the limiter starved the follower, and XO rested at
+vdd with M1 off: the model bench read a start-up negative resistance of -81 kohm at slow_cold
+(operating point of the model bench, extracted core). The limiter's gates are now on vbp
+directly, with Mcl beside them. The leak bench at slow_cold then reads XO at 1.16 V and at least
+190 kohm at start-up.
+
+A power-on operating point that did not converge
+------------------------------------------------
+
+The start-up bench solves the operating point at its supply ramp's first value. At slow_cold
+with 0.3 V there, once the core's pad bias and limiter added gates on vbn and vbp, ngspice found
+a singular matrix in the reference's resistor chain, whose nodes are held by junctions alone at
+0 C, and the model bench stopped. Neither smaller pivots nor source or gmin steps helped; only a
+shunt on every node or a larger gmin did, and those add currents of the order of the start-up
+gate's leakage. From 0.35 V the operating point converges at every corner, and the ramp starts
+there, still below every threshold.
+
 Full-scale code changes cut M1 off
 ----------------------------------
 

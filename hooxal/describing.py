@@ -16,6 +16,11 @@ AMPLITUDES = [0.2, 0.3, 0.4, 0.5, 0.6]
 SERVO_GAIN = 2.5e9
 # the pad bias holds XI's DC through a few nA, so its servo runs ten times faster than XO's
 XI_SERVO_GAIN = 2.5e10
+# each servo takes its pin's current through two poles of three periods each, which leave a
+# 3000th of the fundamental's current and keep the poles four times above the servo's crossover
+SERVO_FILTER = 3 * PERIOD
+# the current is carried as volts per nA through the filter, so that no node sits at pA
+SERVO_SCALE = 1e9
 REFINE = 3
 LOWEST_AMPLITUDE = 0.01
 POINTS = 50
@@ -229,6 +234,24 @@ def bias_voltage(curve, held, ihold):
     return float(np.interp(target, current, voltage))
 
 
+def dc_servo(node, sense, gain):
+    """Lines that move node's voltage until the mean current through the source sense is zero.
+
+    The current passes two low-pass poles of SERVO_FILTER before it is integrated. An integrator
+    alone, at XI's gain, integrated the pin's capacitive current at the fundamental into the DC
+    source too: in the regulator bench at 333 mV at tt, XI swung 311.7 mV, 6.5% less than the
+    amplitude that the run was named by.
+    """
+    return f"""B{node}f1 0 {node}f1 I = {SERVO_SCALE:g}*i({sense})
+R{node}f1 {node}f1 0 1
+C{node}f1 {node}f1 0 {SERVO_FILTER:.6e}
+B{node}f2 0 {node}f2 I = v({node}f1)
+R{node}f2 {node}f2 0 1
+C{node}f2 {node}f2 0 {SERVO_FILTER:.6e}
+B{node} {node} 0 I = {gain / SERVO_SCALE:g}*v({node}f2)
+C{node} {node} 0 1"""
+
+
 def _regulator_run(setup, code, op, amplitude, state, name):
     stop = REGULATOR_STOP
     if state is None:
@@ -250,8 +273,7 @@ def _regulator_run(setup, code, op, amplitude, state, name):
 Vxo xo 0 {op['xo_dc']}
 Bxi xib 0 V = v(ydcxi) + {drive}*sin(2*pi*{FREQ}*time)
 Vmxi xib xi 0
-Bservoxi ydcxi 0 I = {XI_SERVO_GAIN}*i(Vmxi)
-Cservoxi ydcxi 0 1
+{dc_servo("ydcxi", "Vmxi", XI_SERVO_GAIN)}
 Vbias xdut.vbcore 0 {op['vbcore_dc']}
 {ics}
 .tran {PERIOD / POINTS:.6e} {stop:.6e} 0 {PERIOD / POINTS:.6e}
@@ -302,11 +324,9 @@ Vmxi xib xi 0
 Bxo xob 0 V = v(ydc) - {ratio}*{drive}*sin(2*pi*{FREQ}*time)
 Vmxo xob xo 0
 * the servo moves XO's DC until M1's mean current equals M2's
-Bservo ydc 0 I = {SERVO_GAIN}*i(Vmxo)
-Cservo ydc 0 1
+{dc_servo("ydc", "Vmxo", SERVO_GAIN)}
 * and XI's DC until the pad bias's mean current is zero
-Bservoxi ydcxi 0 I = {XI_SERVO_GAIN}*i(Vmxi)
-Cservoxi ydcxi 0 1
+{dc_servo("ydcxi", "Vmxi", XI_SERVO_GAIN)}
 .ic v(ydc)={state['xo_dc']} v(xdut.xcore.xg)={state['xg_dc']} v(ydcxi)={state['xi_dc']}
 .tran {PERIOD / POINTS:.6e} {stop:.6e} 0 {PERIOD / POINTS:.6e}
 .control
