@@ -45,6 +45,8 @@ def envelope(amplitudes, resistances, esr, start, stop, points=400):
     if not 0 < start < stop:
         raise measure.MeasureError(f"the envelope runs from {start:g} to {stop:g} V")
     grid = np.exp(np.linspace(math.log(start), math.log(stop), points))
+    # exp(ln x) may round below x, and the ends are the levels that callers ask for
+    grid[0], grid[-1] = start, stop
     excess = np.interp(grid, amplitudes, resistances) - esr
     if np.any(excess <= 0):
         raise measure.MeasureError(f"the negative resistance falls to the ESR below {stop * 1e3:.1f} mV")

@@ -21,6 +21,15 @@ class TestEnvelope:
         time, grid = startup.envelope([0.0, 0.3], [400e3, 30e3], 27e3, 1e-6, 0.25)
         assert startup.time_to(time, grid, 1e-3) < startup.time_to(time, grid, 0.1)
 
+    def test_ends_are_exact(self):
+        # exp(ln(0.99 * 0.2)) rounds below 0.99 * 0.2, which the envelope's last level must still reach
+        stop = 0.99 * 0.2
+        time, grid = startup.envelope([0.0, 0.3], [400e3, 30e3], 27e3, 0.02, stop)
+        assert startup.time_to(time, grid, stop) == time[-1]
+        assert startup.time_to(time, grid, 0.02) == 0.0
+        with pytest.raises(measure.MeasureError, match="outside the envelope"):
+            startup.time_to(time, grid, stop * 1.001)
+
     def test_never_reaching_fails(self):
         with pytest.raises(measure.MeasureError, match="falls to the ESR"):
             startup.envelope_time([0.0, 0.2, 0.3], [400e3, 30e3, 20e3], 27e3, 1e-6, 0.28)
