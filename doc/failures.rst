@@ -390,8 +390,8 @@ saturates near a seventeenth of the reference current and is about 10 Mohm at re
 on XI at code 32 (the leak bench's composed deck with its sink swept by hand, extracted core)
 takes XI out of the leak rows' window of 0.7 to 1.5 V at 3.1 nA at tt and 1.2 nA at slow_cold,
 and to below 0.2 V at 3.4 and 1.5 nA; a source on XI up to 19 nA leaves XI inside the window at
-both corners. The rest conductance costs negative resistance at start-up, which the ledger in
-``doc/margin.rst`` carries.
+both corners. The rest conductance costs negative resistance at start-up, which the ledger
+Negative-resistance margin carries.
 
 The describing function first treated the pad bias as part of the linear network, at its
 conductance at rest. In oscillation it saturates and loads XI far less, so the core bench now
