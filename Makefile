@@ -86,10 +86,12 @@ datasheet: install netlists layout
 	python3 -m hooxal.datasheet build/datasheet doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout doc/plots/layout.png
 
-# trim code changes from the equilibrium at fast_hot, outside CI
+# trim code changes from the equilibrium at fast_hot and full-scale ones at slow_cold, outside CI
 codestep: install netlists layout
 	signoff sim outside/codestep.toml codestep --corner fast_hot --at code=32 --at new_code=24 --samples 0 --out build/codestep/32_24
 	signoff sim outside/codestep.toml codestep --corner fast_hot --at code=31 --at new_code=32 --samples 0 --out build/codestep/31_32
+	signoff sim outside/codestep.toml codestep --corner slow_cold --at code=0 --at new_code=63 --samples 0 --out build/codestep/0_63
+	signoff sim outside/codestep.toml codestep --corner slow_cold --at code=63 --at new_code=0 --samples 0 --out build/codestep/63_0
 
 # the whole circuit at slow_cold with 1 nA of board leakage from XI to vss, outside CI
 leakosc: install netlists layout
