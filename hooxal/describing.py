@@ -16,8 +16,8 @@ AMPLITUDES = [0.2, 0.3, 0.4, 0.5, 0.6]
 SERVO_GAIN = 2.5e9
 # the pad bias holds XI's DC through a few nA, so its servo runs ten times faster than XO's
 XI_SERVO_GAIN = 2.5e10
-# each servo takes its pin's current through two poles of three periods each, which leave a
-# 3000th of the fundamental's current and keep the poles four times above the servo's crossover
+# XI's servo takes its pin's current through two poles of three periods each, which leave a
+# 360th of the fundamental's current and sit four times above that servo's crossover
 SERVO_FILTER = 3 * PERIOD
 # the current is carried as volts per nA through the filter, so that no node sits at pA
 SERVO_SCALE = 1e9
@@ -323,8 +323,10 @@ Bxi xib 0 V = v(ydcxi) + {drive}*sin(2*pi*{FREQ}*time)
 Vmxi xib xi 0
 Bxo xob 0 V = v(ydc) - {ratio}*{drive}*sin(2*pi*{FREQ}*time)
 Vmxo xob xo 0
-* the servo moves XO's DC until M1's mean current equals M2's
-{dc_servo("ydc", "Vmxo", SERVO_GAIN)}
+* the servo moves XO's DC until M1's mean current equals M2's; it integrates the current whole,
+* since its loop crosses near the filter's poles where M1 leaves saturation at fast_hot
+Bservo ydc 0 I = {SERVO_GAIN}*i(Vmxo)
+Cservo ydc 0 1
 * and XI's DC until the pad bias's mean current is zero
 {dc_servo("ydcxi", "Vmxi", XI_SERVO_GAIN)}
 .ic v(ydc)={state['xo_dc']} v(xdut.xcore.xg)={state['xg_dc']} v(ydcxi)={state['xi_dc']}
