@@ -223,6 +223,62 @@ Under mismatch, twelve fixed seeds give an XI amplitude of 311 to 326 mV at tt a
 
 .. image:: plots/rneg.png
 
+Board leakage and pin shorts
+----------------------------
+
+XI's DC comes from a pad bias that saturates near a seventeenth of the reference current, 1.4 to
+2.5 nA, so the pins tolerate board leakage up to 1 nA from either pin to either rail at every
+corner: the start-up negative resistance stays at least 189.7 kohm at codes 0 and 63 (slow_cold,
+code 63, XI to vdd), and XI's DC stays between 0.745 V (slow_cold, 1 nA from XI to vss) and
+1.322 V (fast_hot, 1 nA from XI to vdd) at rest (leak bench, project rows
+``leak_negative_resistance``, ``leak_xi_dc`` and ``leak_xo_dc``). A sink on XI larger than about
+1.2 nA at slow_cold takes XI's DC below 0.7 V, and one of 1.5 nA collapses it (the leak bench's
+deck with its sink swept by hand, code 32). With 1 nA from XI to vss the osc run at slow_cold
+keeps XI's trough at 301 mV in steady oscillation (``make leakosc``).
+
+The minimum board insulation is therefore 2 Gohm from each pin to vdd and to vss, which keeps the
+leakage at or below 1 nA with the full 1.98 V across it, flux residue and humidity included.
+
+With a pin shorted the macro draws at most 2 uA; the follower's current is capped by three
+reference units and the clamp M1r holds M1 near three times its start-up current. A 20 ms
+transient with each short through 1 ohm and no crystal (``benches/short.sp``, project row
+``short_supply``, extracted core) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow_cold
+     - fast_hot
+   * - No crystal fitted, no short
+     - 0.706 uA
+     - 0.376 uA
+     - 0.835 uA
+   * - XI to vss
+     - 0.710 uA
+     - 0.378 uA
+     - 0.843 uA
+   * - XI to vdd
+     - 0.709 uA
+     - 0.379 uA
+     - 0.838 uA
+   * - XO to vss
+     - 0.680 uA
+     - 0.361 uA
+     - 0.789 uA
+   * - XO to vdd
+     - 1.384 uA
+     - 1.109 uA
+     - 1.487 uA
+   * - XI to XO
+     - 0.701 uA
+     - 0.357 uA
+     - 0.843 uA
+
+With no crystal the core sits at its start-up bias with the regulator's pool fully on, so it draws
+more than in oscillation.
+
 Supply current by block
 -----------------------
 

@@ -103,9 +103,8 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - The pad's ESD diode conducts at XI's trough when hot: at -0.3 V a 100 um2 kit ESD diode
        carries about 60 nA at fast_hot, which would take over the gate bias.
      - high
-     - XI is AC-coupled to M1's gate, and the pad has its own DC, about 0.7 to 0.95 V, set
-       through a weak-inversion pmos resistance from a level one Vsg below vdd. The trough stays
-       several hundred mV above vss. The ESD diodes (kit ESD diode models, 100 um2) are in every
+     - XI is AC-coupled to M1's gate, and the pad has its own DC, about 0.75 to 1.3 V at rest,
+       from the saturating pad bias of row 17. The trough stays several hundred mV above vss. The ESD diodes (kit ESD diode models, 100 um2) are in every
        bench, the open-loop ones too.
      - osc's ``xi_min_mv`` and the project row ``pad_trough`` (at least 100 mV; 270 mV at
        slow_cold in the schematic osc run).
@@ -161,3 +160,92 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        steepest, and the procedure's own error is kept to the counter's 0.01 ppm and the rescale
        of C1.
      - ``trim_step`` and the residual rows at every corner, in the model bench.
+   * - 17
+     - XI's DC came from a weak-inversion pfet with tens of pA of reach: a DC sink on XI, whole
+       macro at code 32, pulled XI from 0.95 V to below vss between 75 and 100 pA at tt.
+     - high
+     - Mxb, an lvt pfet between XI and a diode one small vsg below vdd, gated from a replica 17
+       times its width at one reference unit, saturates near a seventeenth of the reference
+       current either way and is about 10 Mohm at rest. Its loss at start-up is in the ledger
+       Negative-resistance margin.
+     - the project rows ``leak_negative_resistance``, ``leak_xi_dc`` and ``leak_xo_dc`` at every
+       corner (1 nA from each pin to each rail, codes 0 and 63, ``benches/leak.sp``); a sink swept
+       by hand on XI at code 32 leaves the rows' window at 3.1 nA at tt and 1.2 nA at slow_cold;
+       the osc run at slow_cold with 1 nA from XI to vss (``make leakosc``), @@LEAKOSC@@.
+   * - 18
+     - With XO held at vdd the follower and Rf lift M1's gate into strong inversion: 181 uA at tt
+       and 300 uA at fast_hot.
+     - medium
+     - Three reference units feed the follower's drain, and the diode M1r clamps xs where M1
+       draws about three times its start-up current, behind Rf and not in M1's source.
+     - the project row ``short_supply`` at every corner (each pin to each rail and XI to XO
+       through 1 ohm, no crystal, a 20 ms transient, ``benches/short.sp``): at most 1.38, 1.11
+       and 1.49 uA at tt, slow_cold and fast_hot, each with XO at vdd.
+   * - 19
+     - A code change from 0 to 63 at tt stepped XI by -745 mV and XO by -844 mV; XI's troughs
+       reached -0.33 V and M1 was off for about 8 ms.
+     - medium
+     - Each bank switch closes on a Miller ramp from its gate to its bottom plate, and no holder
+       lifts an off plate towards vdd.
+     - the project rows ``code_change_xi_low``, ``code_change_xi_top``, ``code_change_xo_low``,
+       ``code_change_xo_top`` and ``code_change_m1_on`` at every corner for 0 to 63 and 63 to 0
+       (``hooxal/codechange.py``, the motional arm driven); the run on the bank as it stood is in
+       Design failures; the full codestep runs at slow_cold (``make codestep``),
+       @@CODESTEP@@.
+   * - 20
+     - The residual assumed a perfect tester and a crystal without temperature.
+     - high
+     - The tester in the model has a timebase error of ±0.1 ppm and a handler at 25 ± 1 C, drawn
+       per part with a fixed seed; each crystal has its turnover temperature and coefficient from
+       the cited datasheet's spreads; the residual is taken at 25 C and 1.8 V with each corner's
+       process; a read waits 60 ms, and the ESR is not drawn.
+     - ``residual_low`` and ``residual_high`` at every corner in the model bench, with a unit test
+       for each error term (``tests/test_production.py``); Production trim gives the budget.
+   * - 21
+     - ``model_agreement`` compared the macro's AC with a sum of AC pieces of the same run, so it
+       could not fail.
+     - high
+     - ``rneg_error_pct`` is now the describing function's negative resistance at 10 mV, from
+       its own open-loop benches and equations, against rneg's AC of the extracted macro, at
+       codes 0 and 63.
+     - ``model_agreement`` at every corner (at most 1.8%, 1.1% and 3.7% at slow_cold, tt and
+       fast_hot in the model runs of this design); ``make growth`` at slow_cold, @@GROWTH@@.
+   * - 22
+     - The evidence under ``--out`` did not reproduce the printed figures; osc's frequency carried
+       the trapezoidal bias; an unsettled power-on returned the run's length.
+     - medium
+     - Runs are named by purpose and code; osc adds (w h)²/12 back to its frequency and prints
+       both; a node still outside its band at a run's end raises NotSettled.
+     - unit tests of the names, of the trapezoidal correction and of settle_time on a signal that
+       never settles; osc prints ``freq_simulated_ppm``, ``trap_error_ppm`` and
+       ``freq_error_ppm``.
+   * - 29
+     - A code-step bench with the pins driven by sources cannot fail, since a source behind Rs
+       pulls a pin back in Rs times 12 pF.
+     - high
+     - The code-change bench drives the motional arm with a sine current at the equilibrium
+       current beside C0, the board and the pad diodes, and no other DC path.
+     - the code-change rows; its run on the bank as it stood showed M1 off for 7.05, 9.95 and
+       2.56 ms at tt, slow_cold and fast_hot (Design failures).
+   * - 30
+     - A current limiter in M1's source would sit in triode below its limit and cost gm.
+     - medium
+     - The limit is a clamp behind Rf with the follower's current capped, and one ledger keeps
+       the margin that the pad bias and the limit share.
+     - ``negative_resistance`` at every corner (191.3 kohm at slow_cold, code 63, rneg,
+       extracted) and the ledger Negative-resistance margin.
+   * - 31
+     - ``make`` on a fresh clone with an empty HOME stopped at osc, whose target did not build the
+       drawn blocks.
+     - high
+     - Every target that simulates depends on the netlists and the layouts.
+     - ``make`` on a fresh clone with an empty HOME, run before the change was handed in.
+   * - 33
+     - A growth transient of the whole macro at 100 points a cycle grew at a negative resistance
+       5 to 32% below the describing function's as the amplitude rose.
+     - high
+     - No slow node lags: the shortfall came from the time steps at the squarer's edges and
+       M1's pulses, and falls to 1% at 1000 points a cycle (Design failures). The
+       circuit is unchanged for it.
+     - the rise bench (``make rise``, outside CI, 200 points a cycle without the squarer):
+       @@RISE@@.
