@@ -439,6 +439,22 @@ shunt on every node or a larger gmin did, and those add currents of the order of
 gate's leakage. From 0.35 V the operating point converges at every corner, and the ramp starts
 there, still below every threshold.
 
+A servo that rode on the drive
+------------------------------
+
+With the new pad bias the osc run at tt (extracted) read an envelope net resistance of -64.6% of
+the ESR, and vbcore drifted 41 mV from its start within 100 cycles, while the amplitude stayed
+within 3 mV of the describing function's. The regulator bench's XI servo integrated the pin's
+whole current, its capacitive current at the fundamental too, into the source that sets XI's DC,
+so that source carried a ripple at the fundamental and XI swung 311.7 mV where the run was named
+333 mV (regulator bench at 333 mV, tt, by hand). The regulator's state was therefore the one for
+a smaller amplitude, and the detector's gate sat 4.2 mV below its level in the whole circuit.
+XI's servo now takes the current through two low-pass poles of three periods each. In the same
+bench XI then swings 332.8 mV and the detector's gate sits within 0.1 mV of the whole circuit's.
+The same filter on XO's servo made it ring at fast_hot, where its loop crosses near the poles, so
+XO's servo integrates its current whole, as before. The osc runs then read -9.6%, +1.0% and -9.0%
+at tt, slow_cold and fast_hot (osc, extracted; project row ``envelope_settled``, at most ±10%).
+
 Full-scale code changes cut M1 off
 ----------------------------------
 
@@ -667,6 +683,19 @@ Open weaknesses
 ---------------
 
 These were found in the block benches and are not mended yet.
+
+- The core bench drives XO in antiphase with XI, while in the whole circuit XO sits 8 to 14
+  degrees from antiphase (osc at tt, cycles 0 to 39, by hand). The envelope rows hold, but the
+  osc runs read -9.6% at tt and -9.0% at fast_hot against -0.2% and +1.3% before the pad bias,
+  with vbcore 2.2 mV above its start at tt, and -25% and -23% at code 0 with a 20 kohm crystal,
+  which no row judges. A core bench that drives XO at the network's own phase would take this up.
+- An off plate of the trim bank has no DC path but its switch, so in oscillation its mean rises
+  from 0 at the operating point to 0.1 to 0.2 V, where the switch conducts in the troughs, with a
+  time constant of tens of ms for the larger branches (three banks alone with the pins driven at
+  tt's equilibrium, by hand). The pins' AC is taken at the operating point's plate levels. Started
+  with the plates at their settled levels, the osc deck at tt (by hand, 40 cycles) ended with
+  vbcore within 0.3 mV of the run started from the operating point's plates, and XI's and XO's
+  DC within 5 and 14 mV.
 
 - The ESR-step bench's envelope difference rises to 63% of its step in 52 ms, as the describing
   function's slope predicts, but then creeps from 2.3 mV at 64 ms to 3.4 mV at the end of the
