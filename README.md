@@ -100,9 +100,15 @@ Mbd beside them on vbcore, so the core carries eight times the current that the 
 from vbcore, about 240 nA at start-up at tt. An nfet follower on XO drives the
 gate through Rf, two lvt pfets in weak inversion biased from a replica, about 1.6 Gohm. As the
 amplitude grows, M1's gate DC falls to keep its mean current at M2's; Rf's own rectification
-then lifts the follower output above the gate DC, so XO stays high. The pad is biased one Vsg
-below vdd through another replica-biased lvt pfet of about 0.8 Gohm, which also supplies the ESD
-diodes' leakage when hot.
+then lifts the follower output above the gate DC, so XO stays high. XI's pad bias is an lvt pfet
+(W 0.5 L 2) from a diode one small Vsg below vdd, gated from a replica 17 times its width that
+carries one reference unit, so it saturates near a seventeenth of the reference current, 1.4 to
+2.5 nA, either way, and is about 10 Mohm at rest: the pins tolerate 1 nA of board leakage to
+either rail. The follower's drain is fed by three reference units, and a diode M1r on its output
+clamps it where M1 draws about three times its start-up current, so a pin shorted to a rail draws
+at most 1.5 uA; 0.4 pF of gate capacitance on vbp beside the limit takes its kick-back. The
+ledger of what the pad bias and the limit cost in start-up negative resistance is in
+`doc/margin.rst`.
 
 **Amplitude regulator (xo_amp_reg).** A pfet copy of the reference, with the replica current
 beside it, runs a local reference diode of two nfet units (W 2 L 4). The pool that biases the core,
@@ -116,9 +122,10 @@ where it is subtracted from the pool. The amplitude therefore settles where the 
 rectified current reaches the pool less the core's need over eight, which follows UT.
 
 **Trim bank (xo_cap_bank).** 43 fixed MIM units and six binary branches of 2^k units of 92 fF
-each, bottom plates on the pin. Each branch's bottom node is switched to vss by an nfet whose
-gate is driven by a current-starved inverter (edges of 2 to 7.5 us). An off node is held near
-vdd by a pfet of about 10 pA, disabled while the branch is on. XI takes one bank and XO two.
+each, bottom plates on the pin. Each branch's bottom node is switched to vss by an nfet that
+closes on a Miller ramp: a MIM of a 32nd of the branch joins its gate to the bottom node, and the
+gate is pulled up by about 10 pA, so a full-scale code change moves the pins slowly and M1 keeps
+conducting. An off node has no holder; it rests near vss. XI takes one bank and XO two.
 
 **Squarer (xo_squarer).** A 200 fF MIM couples XI to a current-starved first stage whose input
 gate1 is held at the stage's own trip level, taken from a replica. An nfet stack and an lvt pfet
@@ -140,10 +147,10 @@ simulates the extracted blocks.
 | Block | Size | Area | Row on the block alone | tt / slow_cold / fast_hot |
 |---|---|---|---|---|
 | xo_bias | 34.2 x 41.5 um | 1419 um² | reference current in a unit mirror, 20 to 50 nA | 30.8 / 23.3 / 42.8 nA |
-| xo_core | 59.3 x 39.6 um | 2348 um² | M1's gm at start-up bias, 3 to 7 uS | 4.46 / 4.80 / 3.97 uS |
+| xo_core | 59.3 x 45.6 um | 2703 um² | M1's gm at start-up bias, 3 to 7 uS | 4.46 / 4.80 / 3.97 uS |
 | xo_amp_reg | 65.0 x 44.7 um | 2903 um² | core-bias current at zero amplitude, 20 to 45 nA | 30.8 / 29.6 / 31.9 nA |
 
-The three blocks together take 6,670 um² and fit within about 95 x 84 um, against the 150 x 150 um
+The three blocks together take 7,025 um², against the 150 x 150 um
 of the drawn core. In xo_bias the beta multiplier's unit sits at the centre of a 3 x 3 array with
 the eight K units around it and dummy columns at both ends; the K units share one isolated p-well
 over deep n-well tapped to their common source, and the unit has a p-well island of its own. The
@@ -190,7 +197,10 @@ corner sizing, `hooxal/sizing_result.txt`), `make crossings` (`doc/crossings.rst
 `make growth` (the envelope's growth against the AC negative resistance, above),
 `make rise` (the circuit's own growth from 20 mV to its steady amplitude against the model's
 envelope, `outside/growth.toml`),
-`make codestep` (trim code changes from the equilibrium, `outside/codestep.toml`),
+`make codestep` (trim code changes from the equilibrium at fast_hot, and full-scale ones at
+slow_cold, `outside/codestep.toml`), `make leakosc` (osc at slow_cold with 1 nA from XI to vss),
+`signoff sim outside/bankstep.toml bankstep` (one bank's capacitance and loss after a full-scale
+code change),
 `make loopstep` (the amplitude loop's response to a step of the ESR, `outside/loopstep.toml`) and
 `make datasheet` (the model bench at the three corners and the rneg bench at nine codes, then the
 plots in `doc/plots/`; the layout picture needs `PYTHON_EXE` set to a Python with the klayout
