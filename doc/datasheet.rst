@@ -390,12 +390,18 @@ missing, not finite or more than 1000 ppm from 32768 Hz stops the procedure. The
 holds C_XI and C_XO linear in the code between their values at codes 0 and 63 at tt (above),
 and the same table serves every corner.
 
-The residual rows sample 1000 crystals with seed 1: tolerance uniform in ±20 ppm, C1 and C0
-uniform within ±20% of typical and the ESR uniform from 20 to 30 kohm. The crystal's datasheet
-gives typical values only, so these spreads are assumptions. Each part has the corner's own loads
-and is trimmed with the tester's table. The crystal at -14.5 ppm with C1 +19% and C0 -20% reads
--28.6 ppm at mid code on the plan's typical loads, goes to code 14 and ends at code 17 at
-+1.0 ppm, where a second correction from the typical model alone would end at -3.4 ppm.
+The residual rows sample 1000 crystals with seed 1 and a tester pass for each with seed 2:
+tolerance uniform in ±20 ppm at 25 C, C1 and C0 uniform within ±20% of typical, and each crystal's
+turnover temperature and parabolic coefficient uniform in the cited datasheet's 25 ± 5 C and
+-0.035 ± 0.0086 ppm/C². The residual is the part's frequency at 25 C and 1.8 V with its corner's
+process at its final code. Production trim, in its sections Error model and Error budget, gives
+the terms and their sum.
+
+The ±2 ppm residual holds for a tester whose timebase is within ±0.1 ppm (a disciplined
+reference) and whose handler holds each part within 25 ± 1 C. A looser tester is not covered:
+with ±3 C the slow_cold loads put 2 parts of 1000 outside ±2 ppm (model, Production trim). The
+procedure waits 60 ms after each code change before it reads, longer than the whole circuit's
+settling after a full-scale change (Code changes, below).
 
 .. image:: plots/residual.png
 

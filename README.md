@@ -107,8 +107,8 @@ carries one reference unit, so it saturates near a seventeenth of the reference 
 either rail. The follower's drain is fed by three reference units, and a diode M1r on its output
 clamps it where M1 draws about three times its start-up current, so a pin shorted to a rail draws
 at most 1.5 uA; 0.4 pF of gate capacitance on vbp beside the limit takes its kick-back. The
-ledger of what the pad bias and the limit cost in start-up negative resistance is in
-`doc/margin.rst`.
+ledger of what the pad bias and the limit cost in start-up negative resistance is the design
+document Negative-resistance margin.
 
 **Amplitude regulator (xo_amp_reg).** A pfet copy of the reference, with the replica current
 beside it, runs a local reference diode of two nfet units (W 2 L 4). The pool that biases the core,
