@@ -92,9 +92,9 @@ steps are the steepest, near code 20 at tt and code 12 at slow_cold.
      - slow_cold
      - fast_hot
    * - Quantisation, half the largest landing step
-     - 1.21
-     - 1.37
-     - 1.12
+     - 1.14
+     - 1.31
+     - 1.02
    * - Timebase
      - 0.10
      - 0.10
@@ -108,26 +108,27 @@ steps are the steepest, near code 20 at tt and code 12 at slow_cold.
      - 0.01
      - 0.01
    * - Worst-case sum, high / low
-     - +1.80 / -1.71
-     - +1.96 / -1.88
-     - +1.71 / -1.62
+     - +1.73 / -1.65
+     - +1.90 / -1.81
+     - +1.61 / -1.52
    * - Residual with a perfect tester, 1000 crystals
-     - -1.04 to +1.16
-     - -1.25 to +1.13
-     - -0.81 to +0.93
+     - -0.92 to +1.03
+     - -1.29 to +1.16
+     - -0.81 to +0.91
    * - Residual with the stated tester, 1000 crystals
-     - -1.21 to +1.20
-     - -1.34 to +1.28
-     - -1.00 to +1.03
+     - -1.03 to +1.10
+     - -1.28 to +1.28
+     - -1.00 to +1.07
 
-These figures come from the model bench at each corner (``signoff sim signoff/hooxal.toml model
---corner C --samples 0``), with the pins from the AC of the macro with the extracted reference,
+These figures come from the model bench at each corner (``make datasheet``, which runs
+``signoff sim signoff/hooxal.toml model --samples 0``), with the pins from the AC of the macro with the extracted reference,
 core and regulator and the banks as schematics. The worst-case sum leaves the procedure's own error
 out (the nearest code picked on the rescaled model rather than on the part), which the perfect
 tester's residual shows to stay inside the half step over the sample.
 
-At slow_cold the worst case leaves 0.04 ppm of the ±2 ppm. Over the 1000 crystals the residual
-then reaches, with the loads of the slow_cold run (model):
+At slow_cold the worst case leaves 0.10 ppm of the ±2 ppm. With the loads of the slow_cold run on
+the bank as it stood before its switches closed on a Miller ramp (worst case 0.04 ppm then), the
+residual over the 1000 crystals reached (model):
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +155,9 @@ then reaches, with the loads of the slow_cold run (model):
      - +2.36 / -2.28 ppm
 
 The residual of ±2 ppm therefore holds for a tester whose timebase is within ±0.1 ppm and whose
-handler holds the part within 25 ± 1 C, with 0.04 ppm to spare in the worst case at slow_cold. A
+handler holds the part within 25 ± 1 C, with 0.10 ppm to spare in the worst case at slow_cold. A
 looser tester is never the answer to a short budget. The lever is the step where the pulling is
 steepest and the crystals land: at slow_cold that is the low codes, where the crystal at the
-spreads' corner steps by 2.75 ppm. A landing step of at most 2.4 ppm there would leave 0.2 ppm in
-the worst case.
+spreads' corner steps by 2.62 ppm on the present bank (2.75 ppm before the Miller ramp, whose
+capacitors add to each branch's off capacitance). A landing step of at most 2.4 ppm there would
+leave 0.2 ppm in the worst case; the bank's unit is unchanged.
