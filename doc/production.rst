@@ -158,6 +158,6 @@ The residual of ±2 ppm therefore holds for a tester whose timebase is within ±
 handler holds the part within 25 ± 1 C, with 0.10 ppm to spare in the worst case at slow_cold. A
 looser tester is never the answer to a short budget. The lever is the step where the pulling is
 steepest and the crystals land: at slow_cold that is the low codes, where the crystal at the
-spreads' corner steps by 2.62 ppm on the present bank (2.75 ppm before the Miller ramp, whose
-capacitors add to each branch's off capacitance). A landing step of at most 2.4 ppm there would
+spreads' corner steps by 2.62 ppm on the present bank (2.75 ppm on the bank before the Miller
+ramp). A landing step of at most 2.4 ppm there would
 leave 0.2 ppm in the worst case; the bank's unit is unchanged.
