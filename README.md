@@ -43,23 +43,23 @@ every row that is not met yet and every part that is not built.
 | Clock frequency error at mid code | -8.7 ppm | -19.8 ppm | +9.2 ppm | ±50 ppm | osc transient, extracted |
 | Supply current in steady oscillation | 0.305 uA | 0.243 uA | 0.414 uA | ≤ 1.0 uA at tt (stretch 0.5 uA) | osc transient, extracted |
 | Clock duty cycle | 50.0% | 50.6% | 49.2% | 40 to 60% | osc transient, extracted |
-| XI amplitude, codes 32 / 0 / 63 | 314 / 328 / 296 mV | 262 / 280 / 240 mV | 391 / 402 / 378 mV | 200 to 450 mV | model bench, extracted |
-| XI amplitude at code 0 with a 20 kohm crystal | | | 408 mV | 200 to 450 mV (a project row) | model bench, extracted |
+| XI amplitude, codes 32 / 0 / 63 | 313 / 328 / 299 mV | 259 / 276 / 238 mV | 388 / 401 / 373 mV | 200 to 450 mV | model bench, extracted |
+| XI amplitude at code 0 with a 20 kohm crystal | | | 406 mV | 200 to 450 mV (a project row) | model bench, extracted |
 | XI amplitude, twelve fixed seeds | 311 to 326 mV (mid code) | 237 to 255 mV (code 63) | | 200 to 450 mV | model bench, extracted |
 | XI amplitude, transient | 314 mV | 262 mV | 390 mV | | osc transient, extracted |
 | Envelope net resistance against the ESR | -0.2% | -0.1% | +1.3% | ±10% (a project row) | osc transient, extracted |
 | XI minimum | 351 mV | 210 mV | 484 mV | ≥ 100 mV (a project row) | osc transient, extracted |
 | XO minimum | 681 mV | 832 mV | 472 mV | | osc transient, extracted |
 | XO and follower minima at code 0, 20 kohm | | | 381 mV, 327 mV | ≥ 100 mV, ≥ 50 mV (project rows) | osc transient, extracted |
-| Trim range, code 0 to 63 | 97.0 ppm | 94.3 ppm | 99.2 ppm | ≥ 80 ppm | model bench, bank AC of the extracted macro |
-| Largest trim step | 2.48 ppm | 2.46 ppm | 2.48 ppm | ≤ 3 ppm | model bench, bank AC of the extracted macro |
-| Residual after the production trim at 25 C and 1.8 V, 1000 crystals, timebase ±0.1 ppm, handler 25 ± 1 C | -1.21 to +1.20 ppm | -1.34 to +1.28 ppm | -1.00 to +1.03 ppm | ±2 ppm | model bench, pins of the extracted macro (`doc/production.rst`) |
-| Start-up to 90% with the typical ESR | 746 ms | 1044 ms | 542 ms | ≤ 1 s at tt (stretch) | model bench, extracted |
-| First clean clock edges | 496 ms | 702 ms | 382 ms | | model bench, extracted |
-| Amplitude loop phase margin | 93.6° | 91.9° | 92.2° | ≥ 45° | model bench, extracted |
-| Model Rneg against the AC, worst of codes 0 and 63 | +0.9% | +0.4% | +2.5% | ±15% | model bench against the extracted macro |
-| Period jitter, an estimate from .noise | 5.5 ns rms | 4.9 ns rms | 5.1 ns rms | | model bench, extracted |
-| Negative resistance at start-up, code 0 / 63 | 607 / 283 kohm | 497 / 194 kohm | 670 / 411 kohm | ≥ 90 kohm | rneg AC, extracted |
+| Trim range, code 0 to 63 | 93.0 ppm | 89.9 ppm | 96.5 ppm | ≥ 80 ppm | model bench, bank AC of the extracted macro |
+| Largest trim step | 2.34 ppm | 2.30 ppm | 2.38 ppm | ≤ 3 ppm | model bench, bank AC of the extracted macro |
+| Residual after the production trim at 25 C and 1.8 V, 1000 crystals, timebase ±0.1 ppm, handler 25 ± 1 C | -1.03 to +1.10 ppm | -1.28 to +1.28 ppm | -1.00 to +1.07 ppm | ±2 ppm | model bench, pins of the extracted macro (`doc/production.rst`) |
+| Start-up to 90% with the typical ESR | 691 ms | 972 ms | 524 ms | ≤ 1 s at tt (stretch) | model bench, extracted |
+| First clean clock edges | 430 ms | 643 ms | 352 ms | | model bench, extracted |
+| Amplitude loop phase margin | 92.7° | 99.5° | 92.2° | ≥ 45° | model bench, extracted |
+| Model Rneg at 10 mV against the AC, worst of codes 0 and 63 | -1.8% | -1.9% | +3.7% | ±15% | model bench: describing function against rneg's AC of the extracted macro |
+| Period jitter, an estimate from .noise | 5.3 ns rms | 5.4 ns rms | 5.3 ns rms | | model bench, extracted |
+| Negative resistance at start-up, code 0 / 63 | 574 / 276 kohm | 476 / 191 kohm | 606 / 392 kohm | ≥ 90 kohm | rneg AC, extracted |
 | M1 start-up current, mid code | 243 nA | 180 nA | 345 nA | 150 to 400 nA (sizing bound) | sizing script at the present sizes, schematic |
 | Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, extracted |
 | Reference settling after a 10 us / 10 ms ramp | 3.2 us / 0 | 7.3 us / 0 | 2.4 us / 0 | ≤ 1 ms | refstart, extracted |
@@ -147,7 +147,7 @@ simulates the extracted blocks.
 | Block | Size | Area | Row on the block alone | tt / slow_cold / fast_hot |
 |---|---|---|---|---|
 | xo_bias | 34.2 x 41.5 um | 1419 um² | reference current in a unit mirror, 20 to 50 nA | 30.8 / 23.3 / 42.8 nA |
-| xo_core | 59.3 x 45.6 um | 2703 um² | M1's gm at start-up bias, 3 to 7 uS | 4.46 / 4.80 / 3.97 uS |
+| xo_core | 59.3 x 45.6 um | 2703 um² | M1's gm at start-up bias, 3 to 7 uS | 4.45 / 4.79 / 3.96 uS |
 | xo_amp_reg | 65.0 x 44.7 um | 2903 um² | core-bias current at zero amplitude, 20 to 45 nA | 30.8 / 29.6 / 31.9 nA |
 
 The three blocks together take 7,025 um², against the 150 x 150 um
