@@ -114,9 +114,9 @@ bench at the three corners and the rneg bench at nine codes.
      - ±50 ppm
      - S, osc transient, extracted
    * - Clock frequency error from the pulling model
-     - -5.8 ppm
-     - -21.0 ppm
-     - +11.1 ppm
+     - -6.5 ppm
+     - -22.1 ppm
+     - +11.3 ppm
      -
      - D, model
    * - Clock duty cycle
@@ -132,21 +132,21 @@ bench at the three corners and the rneg bench at nine codes.
      -
      - S, squarer, schematic
    * - XI amplitude, code 0 / 32 / 63
-     - 328 / 314 / 296 mV
-     - 280 / 262 / 240 mV
-     - 402 / 391 / 378 mV
+     - 328 / 313 / 299 mV
+     - 276 / 259 / 238 mV
+     - 401 / 388 / 373 mV
      - 200 to 450 mV
      - D, model
    * - XI amplitude, code 0, 20 kohm crystal
      -
      -
-     - 408 mV
+     - 406 mV
      - 200 to 450 mV
      - D, model
    * - XI amplitude, typical ESR of 27 kohm
-     - 318 mV
-     - 267 mV
-     - 394 mV
+     - 316 mV
+     - 263 mV
+     - 390 mV
      -
      - D, model
    * - XI amplitude in the transient
@@ -156,57 +156,57 @@ bench at the three corners and the rneg bench at nine codes.
      -
      - S, osc transient, extracted
    * - Negative resistance at start-up, code 0 / 63
-     - 607 / 283 kohm
-     - 497 / 194 kohm
-     - 670 / 411 kohm
+     - 574 / 276 kohm
+     - 476 / 191 kohm
+     - 606 / 392 kohm
      - ≥ 90 kohm
-     - S, rneg AC, extracted
+     - D, rneg AC, extracted
    * - Trim range, code 0 to 63
-     - 97.0 ppm
-     - 94.3 ppm
-     - 99.2 ppm
+     - 93.0 ppm
+     - 89.9 ppm
+     - 96.5 ppm
      - ≥ 80 ppm
      - D, model from bank AC
    * - Largest trim step (codes 0 to 1)
-     - 2.48 ppm
-     - 2.46 ppm
-     - 2.48 ppm
+     - 2.34 ppm
+     - 2.30 ppm
+     - 2.38 ppm
      - ≤ 3 ppm
      - D, model from bank AC
    * - Residual after trim, 1000 crystals at 25 C
-     - -1.00 to +1.20 ppm
-     - -1.34 to +1.13 ppm
-     - -0.88 to +0.92 ppm
+     - -1.03 to +1.10 ppm
+     - -1.28 to +1.28 ppm
+     - -1.00 to +1.07 ppm
      - ±2 ppm
-     - D, model
+     - D, model, timebase ±0.1 ppm, handler 25 ± 1 C
    * - Start-up time to 90%, typical ESR
-     - 746 ms
-     - 1044 ms
-     - 542 ms
+     - 691 ms
+     - 972 ms
+     - 524 ms
      - ≤ 1 s at tt (stretch)
      - D, model
    * - First clean clock edges after power-on
-     - 496 ms
-     - 702 ms
-     - 382 ms
+     - 430 ms
+     - 643 ms
+     - 352 ms
      -
      - D, model
    * - Amplitude loop phase margin
-     - 93.6°
-     - 91.9°
+     - 92.7°
+     - 99.5°
      - 92.2°
      - ≥ 45°
      - D, model
-   * - Model negative resistance against the AC, worst of codes 0 and 63
-     - +0.9%
-     - +0.4%
-     - +2.5%
+   * - Model negative resistance at 10 mV against the AC, worst of codes 0 and 63
+     - -1.8%
+     - -1.9%
+     - +3.7%
      - ±15%
      - D, model against extracted
    * - Period jitter, an estimate from .noise
-     - 5.5 ns rms
-     - 4.9 ns rms
-     - 5.1 ns rms
+     - 5.3 ns rms
+     - 5.4 ns rms
+     - 5.3 ns rms
      -
      - D, model, extracted
    * - Reference settling after a 10 us supply ramp
