@@ -620,9 +620,11 @@ kit's DRC and LVS (``signoff run signoff/core.toml``). The banks and the squarer
 Model agreement
 ---------------
 
-The model's negative resistance at start-up bias comes from the full two-node admittance: each
-pin's capacitance and conductance from the pins' AC with the core off, C0 and the capacitance
-between the pins, and M1's gm and the core's output conductance from the open-loop bench of the
-reference, core and regulator (at tt 5.37 uS and 48.9 nS). Against the AC of the whole extracted
-macro at start-up bias it reads 612 against 607 kohm at code 0 and 283 against 283 kohm at code 63
-at tt, and the worst error over the corners is +2.5%, at fast_hot and code 0 (D).
+The row compares two independent figures at codes 0 and 63. The describing function's negative
+resistance at its smallest amplitude, 10 mV, comes from its own open-loop benches (the core and
+the regulator driven at the pins, XO's and XI's DC servoed) and its equations, with the pins'
+passive admittance from the AC with the core off. The reference figure is rneg's AC of the whole
+extracted macro at start-up bias. At tt they read 577.6 against 576.5 kohm at code 0 and 271.9
+against 276.8 kohm at code 63; the worst error over the corners is +3.7%, at fast_hot and code 0
+(626.4 against 603.9 kohm) (D). The growth of the envelope from the start-up operating point
+(``make growth``) is a third figure, recorded outside CI.
