@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from hooxal import describing, spice
@@ -154,3 +155,43 @@ def test_core_refuses_a_servo_that_never_settles(monkeypatch):
     state = {"amplitude": 0.0, "vbcore": 0.9, "xo_dc": 1.0, "xg_dc": 0.3, "xi_dc": 0.8}
     with pytest.raises(spice.SimulationError):
         describing.core(None, 32, {}, None, 0.3, 0.9, 0.6, state)
+
+
+def _servo_run(tmp_path, servo):
+    """A sine on a pin loaded by 10 Mohm to 1 V and 10 pF to ground, its DC set by the servo."""
+    setup = spice.Setup(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    period = describing.PERIOD
+    deck = f"""* servo on a known load
+Bxi xib 0 V = v(ydcxi) + 0.3*sin(2*pi*{describing.FREQ}*time)
+Vmxi xib xi 0
+Rload xi one 10meg
+Vone one 0 1
+Cload xi 0 10p
+{servo}
+.ic v(ydcxi)=0.9
+.tran {period / 100:.6e} {40e-3:.6e} 0 {period / 100:.6e}
+.control
+run
+linearize v(xi)
+wrdata servo.txt v(xi)
+.endc
+"""
+    spice.run(setup, "servo", deck)
+    time, (xi,) = spice.read_table(tmp_path / "servo.txt", 1)
+    last = time >= time[-1] - 10 * period
+    phase = 2 * np.pi * describing.FREQ * time[last]
+    amplitude = 2 * abs(np.mean(xi[last] * np.exp(-1j * phase)))
+    return float(np.mean(xi[last])), float(amplitude)
+
+
+def test_filtered_servo_finds_the_dc_and_leaves_the_swing(tmp_path):
+    # zero mean current through 10 Mohm to 1 V puts the DC at 1 V; the swing stays the drive's 0.3 V
+    dc, amplitude = _servo_run(tmp_path, describing.dc_servo("ydcxi", "Vmxi", describing.XI_SERVO_GAIN))
+    assert dc == pytest.approx(1.0, abs=2e-3)
+    assert amplitude == pytest.approx(0.3, rel=0.01)
+
+
+def test_unfiltered_servo_rides_on_the_drive(tmp_path):
+    # the integrator alone takes the 10 pF's current at the fundamental into the DC source
+    _, amplitude = _servo_run(tmp_path, f"Bservo ydcxi 0 I = {describing.XI_SERVO_GAIN}*i(Vmxi)\nCservo ydcxi 0 1")
+    assert abs(amplitude / 0.3 - 1) > 0.05
