@@ -209,7 +209,7 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        its own open-loop benches and equations, against rneg's AC of the extracted macro, at
        codes 0 and 63.
      - ``model_agreement`` at every corner (at most 1.8%, 1.1% and 3.7% at slow_cold, tt and
-       fast_hot in the model runs of this design); ``make growth`` at slow_cold, @@GROWTH@@.
+       fast_hot in the model runs of this design); ``make growth`` at slow_cold, 290.7 kohm from the envelope's growth at slow_cold and mid code against 291.0 kohm by AC (extracted).
    * - 22
      - The evidence under ``--out`` did not reproduce the printed figures; osc's frequency carried
        the trapezoidal bias; an unsettled power-on returned the run's length.

@@ -117,26 +117,14 @@ Xc0 xo xi crystal_static
 let arm_dc = v(xo) - v(xi)
 let xi_dc = v(xi)
 print iref_na arm_dc xi_dc
-ac lin 1 {FREQ} {FREQ}
-let y11_re = real(-i(Vs1))
-let y11_im = imag(-i(Vs1))
-let y21_re = real(-i(Vs2))
-let y21_im = imag(-i(Vs2))
+{describing.TWO_PORT_XI}
 let ysq_re = real(i(v.xdut.vsq)/v(xi))
 let ysq_im = imag(i(v.xdut.vsq)/v(xi))
 print y11_re y11_im y21_re y21_im ysq_re ysq_im
-alter Vs1 acmag=0
-alter Vs2 acmag=1
-ac lin 1 {FREQ} {FREQ}
-let y12_re = real(-i(Vs1))
-let y12_im = imag(-i(Vs1))
-let y22_re = real(-i(Vs2))
-let y22_im = imag(-i(Vs2))
-print y12_re y12_im y22_re y22_im
+{describing.TWO_PORT_XO}
 .endc
 """
-    names = ["iref_na", "arm_dc", "xi_dc", "ysq_re", "ysq_im"] + [f"y{pair}_{part}" for pair in ("11", "21", "12", "22")
-                                                      for part in ("re", "im")]
+    names = ["iref_na", "arm_dc", "xi_dc", "ysq_re", "ysq_im"] + describing.TWO_PORT_NAMES
     found = spice.run(setup, "codechange_op", deck, names)
     y = tuple(complex(found[f"y{pair}_re"], found[f"y{pair}_im"]) for pair in ("11", "12", "21", "22"))
     squarer = found["ysq_im"] / (2 * math.pi * FREQ)

@@ -44,6 +44,22 @@ if iref_na lt 5
   echo "Error: the reference has not started, iref_na = $&iref_na"
 end"""
 
+# the pins' two-port admittance at the frequency: XI driven, then XO, each run printed after it
+TWO_PORT_XI = f"""ac lin 1 {FREQ} {FREQ}
+let y11_re = real(-i(Vs1))
+let y11_im = imag(-i(Vs1))
+let y21_re = real(-i(Vs2))
+let y21_im = imag(-i(Vs2))"""
+TWO_PORT_XO = f"""alter Vs1 acmag=0
+alter Vs2 acmag=1
+ac lin 1 {FREQ} {FREQ}
+let y12_re = real(-i(Vs1))
+let y12_im = imag(-i(Vs1))
+let y22_re = real(-i(Vs2))
+let y22_im = imag(-i(Vs2))
+print y12_re y12_im y22_re y22_im"""
+TWO_PORT_NAMES = [f"y{pair}_{part}" for pair in ("11", "21", "12", "22") for part in ("re", "im")]
+
 # AC drives on XI and XO, through capacitors that leave their DC alone
 PIN_DRIVES = """Vs1 g1 0 dc 0 ac 1
 Cbig1 g1 xi 1
@@ -125,24 +141,12 @@ let xo_dc = v(xo)
 let xg_dc = v(xdut.xcore.xg)
 let vbcore_dc = v(xdut.vbcore)
 print iref_na idd_na xi_dc xo_dc xg_dc vbcore_dc
-ac lin 1 {FREQ} {FREQ}
-let y11_re = real(-i(Vs1))
-let y11_im = imag(-i(Vs1))
-let y21_re = real(-i(Vs2))
-let y21_im = imag(-i(Vs2))
+{TWO_PORT_XI}
 print y11_re y11_im y21_re y21_im
-alter Vs1 acmag=0
-alter Vs2 acmag=1
-ac lin 1 {FREQ} {FREQ}
-let y12_re = real(-i(Vs1))
-let y12_im = imag(-i(Vs1))
-let y22_re = real(-i(Vs2))
-let y22_im = imag(-i(Vs2))
-print y12_re y12_im y22_re y22_im
+{TWO_PORT_XO}
 .endc
 """
-    names = ["iref_na", "idd_na", "xi_dc", "xo_dc", "xg_dc", "vbcore_dc"]
-    names += [f"y{pair}_{part}" for pair in ("11", "21", "12", "22") for part in ("re", "im")]
+    names = ["iref_na", "idd_na", "xi_dc", "xo_dc", "xg_dc", "vbcore_dc"] + TWO_PORT_NAMES
     name = ("passive" if core_off else "op") + ("_open" if open_loop else "") + f"_code{code}"
     found = spice.run(setup, name, deck, names)
     y = tuple(complex(found[f"y{pair}_re"], found[f"y{pair}_im"]) for pair in ("11", "12", "21", "22"))

@@ -13,15 +13,20 @@ Settle = namedtuple("Settle", "xi xo duty worst settled")
 Response = namedtuple("Response", "before final overshoot_pct settle rise settled")
 
 
-def cycle_means(time, value, start, period):
-    """The mean over each whole period from start, by the trapezoid rule; with the end time of each."""
+def whole_periods(time, value, start, period):
+    """The checked waveform and the end time of each whole period from start."""
     time, value = measure._series(time, value)
     if not (period > 0 and time[0] <= start < time[-1]):
         raise measure.MeasureError("start lies outside the waveform, or the period is not positive")
     count = int((time[-1] - start) / period * (1 + 1e-9))
     if count < 1:
         raise measure.MeasureError("less than one whole period after start")
-    ends = start + period * np.arange(1, count + 1)
+    return time, value, start + period * np.arange(1, count + 1)
+
+
+def cycle_means(time, value, start, period):
+    """The mean over each whole period from start, by the trapezoid rule; with the end time of each."""
+    time, value, ends = whole_periods(time, value, start, period)
     edges = np.concatenate([[start], ends])
     # the running integral at every window edge, so that each window needs no search
     area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
@@ -163,13 +168,8 @@ def extremes_after(time, value, at):
 
 def cycle_peaks(time, value, start, period):
     """The largest value in each whole period from start; with the end time of each."""
-    time, value = measure._series(time, value)
-    if not (period > 0 and time[0] <= start < time[-1]):
-        raise measure.MeasureError("start lies outside the waveform, or the period is not positive")
-    count = int((time[-1] - start) / period * (1 + 1e-9))
-    if count < 1:
-        raise measure.MeasureError("less than one whole period after start")
-    ends = start + period * np.arange(1, count + 1)
+    time, value, ends = whole_periods(time, value, start, period)
+    count = len(ends)
     which = np.floor((time - start) / period).astype(int)
     inside = (time >= start) & (which < count)
     if np.any(np.bincount(which[inside], minlength=count) < 4):
