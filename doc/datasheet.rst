@@ -408,13 +408,49 @@ settling after a full-scale change (Code changes, below).
 Code changes
 ------------
 
-A code change while the macro runs moves the switched bottom plates and steps the pins' DC, which
-then recovers through the pad bias and Rf. ``make codestep`` starts the whole circuit at its
-describing-function equilibrium, changes the code after 300 cycles through a 5 ns edge at the
-trim inputs and runs 2000 more cycles at 100 points a cycle. It gives the time until the cycle
-means of XI and XO stay within 10 mV of their final values and every clock period's duty stays
-inside 40 to 60%, and the clock edges lost against the rate before the change (extracted, about
-20 CPU minutes a run, outside CI).
+Rule: the host may write any code, 0 to 63 and back included, in one step while the macro runs,
+and the frequency is settled 60 ms later; the production procedure waits that long after each
+change before it reads. Each bank switch closes on a Miller ramp, a MIM of a 32nd of its branch
+from its gate to its bottom plate with the gate pulled up by about 10 pA, so a full-scale change
+moves the pins over milliseconds rather than microseconds.
+
+The code-change bench (project rows ``code_change_*``, ``hooxal/codechange.py``) drives the
+motional arm with a sine current held at its equilibrium beside C0, the board and the pad diodes,
+changes the code from 0 to 63 and from 63 to 0, and prints each pin's lowest point and its
+highest point's distance below vdd over the next 10 ms, and the time in periods in which M1's
+peak current stays below M2's mean. Every corner keeps both pins inside the rails by more than
+100 mV and M1 conducting (@@CCTABLE@@).
+
+``make codestep`` starts the whole circuit at its describing-function equilibrium, changes the
+code after 300 cycles through a 5 ns edge at the trim inputs and runs 2000 more cycles at 100
+points a cycle. It gives the time until the cycle means of XI and XO stay within 10 mV of their
+final values and every clock period's duty stays inside 40 to 60%, and the clock edges lost
+against the rate before the change (extracted, about 30 CPU minutes a run, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - XI / XO step of the cycle mean
+     - Settle time
+     - Edges lost
+   * - 0 to 63
+     - slow_cold
+     - +2.9 / -14.6 mV
+     - 12.2 ms
+     - 0
+   * - 63 to 0
+     - slow_cold
+     - -76.1 / -616.8 mV
+     - 49.6 ms
+     - 0
+
+From 63 to 0 the load falls at once, the swing rises, and the regulator cuts the core's
+current until the amplitude is back, which takes XO's mean down by 0.6 V; the duty stays inside
+40 to 60% through both changes. The smaller changes below were run on the bank before its switches
+closed on a Miller ramp, when an off plate was held near vdd, and were not repeated on the present
+bank:
 
 .. list-table::
    :header-rows: 1
@@ -444,12 +480,6 @@ inside 40 to 60%, and the clock edges lost against the rate before the change (e
      - -364 / -293 mV
      - 42.3 ms
      - 0
-
-The duty stays inside 40 to 60% through every change (at most 0.035 ms outside it), and each run
-counts 2000 rising edges in the 2000 periods after the change. The two fast_hot runs printed
--2 and 1 lost edges with the measure as it stood when they ran; their waveforms, counted again
-with the committed measure (``hooxal/steps.py``), give 0. The production procedure waits 60 ms
-after each change before it reads.
 
 Start-up
 --------

@@ -191,7 +191,7 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        ``code_change_xo_top`` and ``code_change_m1_on`` at every corner for 0 to 63 and 63 to 0
        (``hooxal/codechange.py``, the motional arm driven); the run on the bank as it stood is in
        Design failures; the full codestep runs at slow_cold (``make codestep``),
-       @@CODESTEP@@.
+       0 to 63 settled in 12.2 ms and 63 to 0 in 49.6 ms with no clock edge lost (extracted).
    * - 20
      - The residual assumed a perfect tester and a crystal without temperature.
      - high

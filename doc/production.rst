@@ -62,7 +62,7 @@ The uniform shape is an assumption, because the datasheets and a tester state li
      - the tester's counter
    * - Settle time after a code change
      - 60 ms, every change
-     - the code-step bench (``make codestep``): 44 ms at tt, 37 ms at fast_hot
+     - the code-step bench (``make codestep``): at most 49.6 ms, from code 63 to 0 at slow_cold
 
 A crystal's frequency moves from its 25 C value by K ((T - T0)² - (25 - T0)²), so its tolerance
 stays the one stated at 25 C. The counter reads a part at the handler's temperature, and a
