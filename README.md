@@ -70,20 +70,22 @@ every row that is not met yet and every part that is not built.
 | Squarer recovery after XI's DC steps 0.21 V down / up | 0.034 / 0 ms | 0.034 / 0 ms | 0.064 / 0 ms | ≤ 5 ms (a project row) | squarer step, schematic |
 | 32 kHz ripple the squarer puts on vbn or vbp | 0.11 uV | 0.09 uV | 0.16 uV | ≤ 10 uV (a project row) | squarer kick, schematic |
 
-These figures come from `signoff sim` runs of the benches named, on the sources as committed:
-osc, rneg, refstart, bank and the squarer benches in one run, the model bench's mismatch rows in
-another, and the model bench's nominal rows in `make datasheet`. `doc/datasheet.rst` is the
-reference manual, with the supply current by block, the trim, the production procedure, start-up,
-the amplitude loop, the jitter estimate and the layout, and its plots in `doc/plots/`. The amplitude is the describing function's (`hooxal/model.py`), solved
-at the worst-case ESR of 30 kohm. osc starts its whole-circuit transient at the same equilibrium
-with the crystal's nominal motional values and that ESR, and its transient amplitude agrees with
-the describing function to 1 mV. The envelope's growth from the start-up operating point
-(`make growth`, once, outside CI) gives 415.8 kohm against 416.2 kohm by AC at mid code at tt,
-and 298.3 against 298.6 kohm at slow_cold. A step
-of the ESR from 30 to 27 kohm at tt (`make loopstep`, once) rises to 63% of its amplitude step in
-52 ms against 51 ms from the loop's linearisation, then creeps instead of settling, so its printed
-overshoot of 19.7% is not established (`doc/datasheet.rst`). Trim code changes at fast_hot and tt
-(`make codestep`) settle within 44 ms and lose no clock edge.
+These figures come from the sign-off run of `make check` on the sources as committed (osc,
+rneg, refstart, bank, the squarer benches, leak, short, the code-change bench and the model
+bench's mismatch rows) and from `make datasheet` (the model bench's nominal rows and rneg at nine
+codes). `doc/datasheet.rst` is the reference manual, with the pins' leakage and shorts, the supply
+current by block, the trim, the production procedure, code changes, start-up, the amplitude
+loop, the jitter estimate and the layout, and its plots in `doc/plots/`. The amplitude is the
+describing function's (`hooxal/model.py`), solved at the worst-case ESR of 30 kohm. osc starts
+its whole-circuit transient at the same equilibrium with the crystal's nominal motional values
+and that ESR, and its transient amplitude agrees with the describing function to 2 mV. The
+envelope's growth from the start-up operating point (`make growth`, outside CI) gives 290.7 kohm
+against 291.0 kohm by AC at mid code at slow_cold. A step of the ESR from 30 to 27 kohm at tt
+(`make loopstep`, once, on the design before the pad bias) rose to 63% of its amplitude step in
+52 ms against 51 ms from the loop's linearisation, then crept instead of settling, so its printed
+overshoot of 19.7% is not established. Full-scale trim code changes at slow_cold (`make
+codestep`) settle within 49.6 ms and lose no clock edge; the production procedure waits 60 ms.
+The circuit's own growth from 20 mV (`make rise`, outside CI): @@RISEREADME@@.
 
 ## Design
 
