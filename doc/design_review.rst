@@ -171,7 +171,7 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - the project rows ``leak_negative_resistance``, ``leak_xi_dc`` and ``leak_xo_dc`` at every
        corner (1 nA from each pin to each rail, codes 0 and 63, ``benches/leak.sp``); a sink swept
        by hand on XI at code 32 leaves the rows' window at 3.1 nA at tt and 1.2 nA at slow_cold;
-       the osc run at slow_cold with 1 nA from XI to vss (``make leakosc``), @@LEAKOSC@@.
+       the osc run at slow_cold with 1 nA from XI to vss (``make leakosc``), XI's trough 300 mV at code 32 and 253 mV at code 0 with 20 kohm (extracted).
    * - 18
      - With XO held at vdd the follower and Rf lift M1's gate into strong inversion: 181 uA at tt
        and 300 uA at fast_hot.

@@ -40,17 +40,17 @@ every row that is not met yet and every part that is not built.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Clock frequency error at mid code | -8.7 ppm | -19.8 ppm | +9.2 ppm | ±50 ppm | osc transient, extracted |
-| Supply current in steady oscillation | 0.305 uA | 0.243 uA | 0.414 uA | ≤ 1.0 uA at tt (stretch 0.5 uA) | osc transient, extracted |
-| Clock duty cycle | 50.0% | 50.6% | 49.2% | 40 to 60% | osc transient, extracted |
+| Clock frequency error at mid code | -5.9 ppm | -24.2 ppm | +10.5 ppm | ±50 ppm | osc transient, extracted |
+| Supply current in steady oscillation | 0.342 uA | 0.268 uA | 0.491 uA | ≤ 1.0 uA at tt (stretch 0.5 uA) | osc transient, extracted |
+| Clock duty cycle | 50.0% | 50.7% | 49.2% | 40 to 60% | osc transient, extracted |
 | XI amplitude, codes 32 / 0 / 63 | 313 / 328 / 299 mV | 259 / 276 / 238 mV | 388 / 401 / 373 mV | 200 to 450 mV | model bench, extracted |
 | XI amplitude at code 0 with a 20 kohm crystal | | | 406 mV | 200 to 450 mV (a project row) | model bench, extracted |
-| XI amplitude, twelve fixed seeds | 311 to 326 mV (mid code) | 237 to 255 mV (code 63) | | 200 to 450 mV | model bench, extracted |
-| XI amplitude, transient | 314 mV | 262 mV | 390 mV | | osc transient, extracted |
-| Envelope net resistance against the ESR | -0.2% | -0.1% | +1.3% | ±10% (a project row) | osc transient, extracted |
-| XI minimum | 351 mV | 210 mV | 484 mV | ≥ 100 mV (a project row) | osc transient, extracted |
-| XO minimum | 681 mV | 832 mV | 472 mV | | osc transient, extracted |
-| XO and follower minima at code 0, 20 kohm | | | 381 mV, 327 mV | ≥ 100 mV, ≥ 50 mV (project rows) | osc transient, extracted |
+| XI amplitude, twelve fixed seeds | 306 to 322 mV (mid code) | 232 to 252 mV (code 63) | | 200 to 450 mV | model bench, extracted |
+| XI amplitude, transient | 312 mV | 259 mV | 386 mV | | osc transient, extracted |
+| Envelope net resistance against the ESR | -9.6% | +1.0% | -9.0% | ±10% (a project row) | osc transient, extracted |
+| XI minimum | 523 mV | 365 mV | 686 mV | ≥ 100 mV (a project row) | osc transient, extracted |
+| XO minimum | 794 mV | 892 mV | 704 mV | | osc transient, extracted |
+| XO and follower minima at code 0, 20 kohm | | | 503 mV, 332 mV | ≥ 100 mV, ≥ 50 mV (project rows) | osc transient, extracted |
 | Trim range, code 0 to 63 | 93.0 ppm | 89.9 ppm | 96.5 ppm | ≥ 80 ppm | model bench, bank AC of the extracted macro |
 | Largest trim step | 2.34 ppm | 2.30 ppm | 2.38 ppm | ≤ 3 ppm | model bench, bank AC of the extracted macro |
 | Residual after the production trim at 25 C and 1.8 V, 1000 crystals, timebase ±0.1 ppm, handler 25 ± 1 C | -1.03 to +1.10 ppm | -1.28 to +1.28 ppm | -1.00 to +1.07 ppm | ±2 ppm | model bench, pins of the extracted macro (`doc/production.rst`) |
@@ -60,11 +60,15 @@ every row that is not met yet and every part that is not built.
 | Model Rneg at 10 mV against the AC, worst of codes 0 and 63 | -1.8% | -1.9% | +3.7% | ±15% | model bench: describing function against rneg's AC of the extracted macro |
 | Period jitter, an estimate from .noise | 5.3 ns rms | 5.4 ns rms | 5.3 ns rms | | model bench, extracted |
 | Negative resistance at start-up, code 0 / 63 | 574 / 276 kohm | 476 / 191 kohm | 606 / 392 kohm | ≥ 90 kohm | rneg AC, extracted |
+| Negative resistance at start-up with 1 nA of board leakage, worst of each pin to each rail at codes 0 and 63 | 274 kohm | 190 kohm | 390 kohm | ≥ 90 kohm (a project row) | leak, extracted |
+| Pins' DC at rest with 1 nA of board leakage, XI / XO | 1.025 to 1.055 / 1.097 V | 0.745 to 0.821 / 1.161 V | 1.306 to 1.322 / 1.016 V | 0.7 to 1.5 / 0.25 to 1.4 V (project rows) | leak, extracted |
+| Supply current with a pin shorted to a rail or XI to XO, worst (XO to vdd) | 1.38 uA | 1.11 uA | 1.49 uA | ≤ 2 uA (a project row) | short transient, extracted |
+| Full-scale code change 0 to 63 and 63 to 0: lowest pin, highest pin's margin below vdd, M1 off | 130 mV, 240 mV, 0 | 126 mV, 123 mV, 0 | -4 mV, 331 mV, 0 | ≥ -100 mV, ≥ -100 mV, 0 (project rows) | code-change bench, extracted |
 | M1 start-up current, mid code | 243 nA | 180 nA | 345 nA | 150 to 400 nA (sizing bound) | sizing script at the present sizes, schematic |
 | Reference current (unit mirror) | 30.8 nA | 23.3 nA | 42.8 nA | | refstart, extracted |
 | Reference settling after a 10 us / 10 ms ramp | 3.2 us / 0 | 7.3 us / 0 | 2.4 us / 0 | ≤ 1 ms | refstart, extracted |
 | Reference settling, twelve fixed seeds, 10 us ramp | | 6.5 to 8.5 us | 2.4 to 3.4 us | ≤ 1 ms (a project row) | refstart, extracted |
-| Bank loss at codes 0, 31, 32 and 63, worst | 2.28 nS | 2.41 nS | 2.03 nS | ≤ 5 nS | bank AC, schematic |
+| Bank loss at codes 0, 31, 32 and 63, worst | 1.46 nS | 2.07 nS | 1.11 nS | ≤ 5 nS | bank AC, schematic |
 | Squarer duty alone, 200 and 450 mV sine | 50.3%, 50.2% | 51.1%, 50.6% | 48.7%, 49.2% | 40 to 60% | squarer, schematic |
 | Squarer duty, twelve fixed seeds, 200 mV | 48.3 to 51.3% | | | 40 to 60% (a project row) | squarer, schematic |
 | Squarer recovery after XI's DC steps 0.21 V down / up | 0.034 / 0 ms | 0.034 / 0 ms | 0.064 / 0 ms | ≤ 5 ms (a project row) | squarer step, schematic |
