@@ -233,7 +233,6 @@ whose reference did not start, fails the candidate.
 | m2_l | L of the eight M2 units and of their diode Mbd | 4 um | 2 to 8 um |
 | res_l | L of each of the reference's four res_xhigh_po_0p35 segments | 118 um | 90 to 150 um |
 | sink_l | L of the follower and Rf replica sinks Mfs and Mrs | 20 um | 10 to 20 um |
-| pad_sink_l | L of the pad-bias sink Mxs | 20 um | 10 to 20 um |
 
 Each measure's penalty is its distance outside its bound divided by the bound, at its worst
 corner. The area of every transistor and resistor in the macro, the three banks included and the
@@ -252,15 +251,15 @@ them (`doc/failures.rst` gives the figures). The table gives the figures at the 
 
 | Measure | Bound | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Negative resistance at start-up, code 0 | ≥ 180 kohm | 613.5 | 502.0 | 677.4 |
-| Negative resistance at start-up, code 63 | ≥ 180 kohm | 285.6 | 195.5 | 415.4 |
-| M1 drain current at start-up | 150 to 400 nA | 242.8 | 179.9 | 345.3 |
+| Negative resistance at start-up, code 0 | ≥ 180 kohm | 581.3 | 482.3 | 604.8 |
+| Negative resistance at start-up, code 63 | ≥ 180 kohm | 279.4 | 193.5 | 394.5 |
+| M1 drain current at start-up | 150 to 400 nA | 242.6 | 179.8 | 345.0 |
 | Reference current in a unit mirror | 20 to 45 nA | 30.77 | 23.26 | 42.76 |
-| XO above vss at start-up | ≥ 0.25 V | 1.052 | 1.129 | 0.951 |
-| XO below vdd at start-up | ≥ 0.2 V | 0.748 | 0.491 | 1.029 |
-| Follower output xs above vss | ≥ 0.15 V | 0.508 | 0.535 | 0.471 |
+| XO above vss at start-up | ≥ 0.25 V | 1.097 | 1.161 | 1.016 |
+| XO below vdd at start-up | ≥ 0.2 V | 0.703 | 0.459 | 0.964 |
+| Follower output xs above vss | ≥ 0.15 V | 0.507 | 0.535 | 0.471 |
 
-The sized devices take 2,498 um² against the 2,500 um² target.
+The sized devices take 1,253 um² against the 2,500 um² target.
 
 ## Tools
 
