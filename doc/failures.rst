@@ -668,16 +668,16 @@ the simulation and no limit moves.
      - 30.8 nA, a unit mirror with its drain at vdd carries about 24% more than the branch (refstart)
    * - Negative resistance at start-up, code 63
      - 273 kohm at tt, at least 180 kohm at slow_cold
-     - 283 kohm at tt, 194 kohm at slow_cold (rneg, extracted)
+     - 276 kohm at tt, 191 kohm at slow_cold (rneg, extracted)
    * - XI amplitude
      - 300 mV at 27 C, 340 mV at 70 C
-     - 314 mV at tt, 262 mV at slow_cold, 391 mV at fast_hot (model bench, extracted)
+     - 313 mV at tt, 259 mV at slow_cold, 388 mV at fast_hot (model bench, extracted)
    * - Steady supply current
      - 230 nA
-     - 305 nA (osc transient, extracted)
+     - 342 nA (osc transient, extracted)
    * - Mid-code frequency error of the nominal crystal
      - about -11 ppm
-     - -8.7 ppm (osc transient, extracted)
+     - -5.9 ppm (osc transient, extracted)
 
 Open weaknesses
 ---------------
