@@ -299,29 +299,29 @@ two. The squarer's is the squarer bench's with a 200 mV sine (D, model; squarer 
      - 38.3 nA
      - 69.7 nA
    * - xo_core
-     - 84.7 nA
-     - 81.2 nA
-     - 93.3 nA
+     - 114 nA
+     - 104 nA
+     - 142 nA
    * - xo_amp_reg
-     - 84.7 nA
-     - 59.7 nA
-     - 124 nA
+     - 104 nA
+     - 70.0 nA
+     - 165 nA
    * - xo_cap_bank, three
-     - 3.8 nA
+     - 3.7 nA
      - 3.0 nA
-     - 5.0 nA
+     - 4.9 nA
    * - xo_squarer
      - 82.2 nA
      - 76.4 nA
      - 97.9 nA
    * - Sum
-     - 305 nA
-     - 259 nA
-     - 390 nA
+     - 354 nA
+     - 291 nA
+     - 479 nA
    * - Whole macro, osc transient
-     - 305 nA
-     - 243 nA
-     - 414 nA
+     - 342 nA
+     - 268 nA
+     - 491 nA
 
 Trim
 ----
