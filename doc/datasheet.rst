@@ -530,8 +530,8 @@ The envelope grows as dA/dt = A (Rneg(A) - ESR) / (2 L1), with Rneg(A) the descr
 of the core under the regulator and the typical ESR of 27 kohm. The model integrates it from the
 thermal floor (kT in the motional arm, 0.38 uV at XI at tt) to 90% of the final amplitude, and
 adds the power-on delay from a transient of the macro with a 10 us supply ramp: the time until
-XI, XO, M1's gate and vbcore stay within 1% of their operating point. XI's pad bias is the last,
-at 85 ms at tt. The first clean clock edges come when the envelope reaches the amplitude from
+XI, XO, M1's gate and vbcore stay within 1% of their operating point. XO is the last, at 3.6 ms
+at tt, since the pad bias now settles XI within a few ms. The first clean clock edges come when the envelope reaches the amplitude from
 which every clock period has its duty inside 40 to 60%, found with a slowly growing sine on XI.
 
 .. list-table::
@@ -542,32 +542,32 @@ which every clock period has its duty inside 40 to 60%, found with a slowly grow
      - slow_cold
      - fast_hot
    * - Negative resistance at zero amplitude, mid code
-     - 416 kohm
-     - 299 kohm
-     - 561 kohm
-   * - Power-on delay (XI's pad bias)
-     - 85 ms
-     - 82 ms
-     - 59 ms
+     - 401 kohm
+     - 291 kohm
+     - 521 kohm
+   * - Power-on delay (XO the last)
+     - 3.6 ms
+     - 5.7 ms
+     - 1.9 ms
    * - Envelope, floor to 90%
-     - 661 ms
-     - 962 ms
-     - 484 ms
+     - 688 ms
+     - 967 ms
+     - 522 ms
    * - Start-up time
-     - 746 ms
-     - 1044 ms
-     - 542 ms
+     - 691 ms
+     - 972 ms
+     - 524 ms
    * - XI amplitude for a clean clock
-     - 9.5 mV
-     - 14.6 mV
-     - 23.8 mV
+     - 9.2 mV
+     - 14.2 mV
+     - 23.1 mV
    * - First clean clock edges
-     - 496 ms
-     - 702 ms
-     - 382 ms
+     - 430 ms
+     - 643 ms
+     - 352 ms
 
 The stretch row holds the start-up time at tt only. At slow_cold the reference and the core's
-start-up bias are lowest, so the whole start-up takes 40% longer.
+start-up bias are lowest, so the whole start-up takes 41% longer.
 
 .. image:: plots/startup.png
 
@@ -589,35 +589,36 @@ bias.
      - slow_cold
      - fast_hot
    * - dRneg/dA at fixed vbcore
-     - -87.6 kohm/V
-     - -48.0 kohm/V
-     - -74.6 kohm/V
+     - -69.8 kohm/V
+     - -135 kohm/V
+     - -62.2 kohm/V
    * - dRneg/dvbcore
-     - -499 kohm/V
-     - -530 kohm/V
-     - -505 kohm/V
+     - -515 kohm/V
+     - -567 kohm/V
+     - -506 kohm/V
    * - k_r
-     - 1.98 V/V
-     - 1.41 V/V
-     - 2.60 V/V
+     - 1.88 V/V
+     - 1.24 V/V
+     - 2.27 V/V
    * - Filter time constant
-     - 1.34 ms
-     - 2.50 ms
-     - 0.57 ms
+     - 1.33 ms
+     - 2.46 ms
+     - 0.56 ms
    * - Crossover
-     - 19.6 rad/s
-     - 12.4 rad/s
-     - 32.5 rad/s
+     - 19.2 rad/s
+     - 11.3 rad/s
+     - 28.3 rad/s
    * - Phase margin
-     - 93.6°
-     - 91.9°
+     - 92.7°
+     - 99.5°
      - 92.2°
 
 The envelope pole sits a decade below the crossover and every other pole two decades above it,
-so the loop behaves as a single integrator, whose closed-loop time constant is about 1 / 19.6 =
-51 ms at tt.
+so the loop behaves as a single integrator, whose closed-loop time constant is about 1 / 19.2 =
+52 ms at tt.
 
-``make loopstep`` cross-checks this once, outside CI, with the whole circuit at tt (extracted):
+``make loopstep`` cross-checked this once, outside CI, with the whole circuit at tt (extracted),
+on the design before the pad bias and the limit; it was not repeated on the present design:
 started at the equilibrium for 30 kohm, the ESR steps to 27 kohm after 300 cycles, and the XI
 amplitude is followed for 0.3 s at 100 points a cycle beside the same run without the step (168
 CPU minutes for the pair). The difference of the two envelopes rises to 63% of its step in 52 ms,
