@@ -646,25 +646,25 @@ parts add in power (D, model, extracted).
      - slow_cold
      - fast_hot
    * - Core through the crystal
-     - 0.44
-     - 0.36
-     - 0.57
+     - 0.50
+     - 0.42
+     - 0.66
    * - Crystal's ESR
      - 0.05
      - 0.05
      - 0.04
    * - Macro noise on XI at the squarer
-     - 1442
-     - 1058
-     - 1701
+     - 1270
+     - 1045
+     - 1508
    * - Squarer's first stage
-     - 5256
-     - 4834
-     - 4795
+     - 5148
+     - 5307
+     - 5129
    * - Total
-     - 5450
-     - 4949
-     - 5087
+     - 5302
+     - 5409
+     - 5346
 
 Layout
 ------
@@ -682,8 +682,8 @@ kit's DRC and LVS (``signoff run signoff/core.toml``). The banks and the squarer
      - 34.2 x 41.5 um
      - 1419 um²
    * - xo_core
-     - 59.3 x 39.6 um
-     - 2348 um²
+     - 59.3 x 45.6 um
+     - 2703 um²
    * - xo_amp_reg
      - 65.0 x 44.7 um
      - 2903 um²
