@@ -345,29 +345,30 @@ off, and adds the core's own capacitance at its start-up bias from the mid-code 
      - slow_cold
      - fast_hot
    * - C_XI, code 0 / 63
-     - 6.45 / 12.26 pF
-     - 7.09 / 13.75 pF
-     - 5.88 / 10.90 pF
+     - 6.62 / 12.26 pF
+     - 7.29 / 13.75 pF
+     - 6.03 / 10.90 pF
    * - C_XO, code 0 / 63
-     - 10.18 / 21.79 pF
-     - 11.44 / 24.75 pF
-     - 8.95 / 18.98 pF
+     - 10.37 / 21.63 pF
+     - 11.76 / 24.67 pF
+     - 8.86 / 18.60 pF
    * - CL, code 0 / 32 / 63
-     - 4.25 / 6.24 / 8.15 pF
-     - 4.68 / 6.96 / 9.14 pF
-     - 3.85 / 5.58 / 7.23 pF
+     - 4.35 / 6.27 / 8.13 pF
+     - 4.81 / 7.01 / 9.13 pF
+     - 3.89 / 5.57 / 7.18 pF
    * - Reach from mid code, code 0 / 63
-     - +61.2 / -35.8 ppm
-     - +60.1 / -34.2 ppm
-     - +62.0 / -37.2 ppm
+     - +58.3 / -34.7 ppm
+     - +56.8 / -33.0 ppm
+     - +60.0 / -36.5 ppm
    * - Pin conductance over the codes, XI / XO
-     - 6.2 to 7.7 / 1.5 to 4.5 nS
-     - 5.8 to 7.6 / 1.3 to 4.9 nS
-     - 9.4 to 11.2 / 1.9 to 5.4 nS
+     - 72.4 to 73.9 / 0 to 2.9 nS
+     - 39.7 to 41.7 / -0.1 to 4.0 nS
+     - 128.9 to 129.9 / 0.4 to 2.4 nS
 
-The pulling slope is steepest at code 0, where the step is largest. Each bank's switch gate is
-driven by a current-starved inverter with edges of 2 to 7.5 us, so a code change moves the pins
-slowly.
+The pulling slope is steepest at code 0, where the step is largest. XI's conductance is mostly
+the pad bias at rest, about 10 Mohm at tt, which the start-up negative resistance pays (the
+ledger Negative-resistance margin); in oscillation the pad saturates and loads XI less. Each
+bank's switch closes on a Miller ramp (Code changes, below).
 
 .. image:: plots/trim.png
 
