@@ -89,7 +89,10 @@ Mid code (32) and the worst-case ESR of 30 kohm unless stated. "Extracted" means
 the core and the regulator from their layouts with the banks and the squarer as schematics.
 Figures marked S come from the sign-off run of ``make check`` (``signoff run
 signoff/hooxal.toml``); figures marked D come from ``make datasheet``, which runs the model
-bench at the three corners and the rneg bench at nine codes.
+bench at the three corners and the rneg bench at nine codes. The osc transient runs the
+trapezoidal rule at 1000 points a cycle, which lowers a resonator's frequency by (w h)² / 12,
+3.29 ppm; osc adds that back and prints the simulated and the corrected figure, and the table
+gives the corrected one.
 
 .. list-table::
    :header-rows: 1
