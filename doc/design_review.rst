@@ -244,8 +244,9 @@ A row still open names the entry of ``signoff/pending`` that holds it.
      - A growth transient of the whole macro at 100 points a cycle grew at a negative resistance
        5 to 32% below the describing function's as the amplitude rose.
      - high
-     - No slow node lags: the shortfall came from the time steps at the squarer's edges and
+     - No slow node lagged: the shortfall came from the time steps at the squarer's edges and
        M1's pulses, and falls to 1% at 1000 points a cycle (Design failures). The
-       circuit is unchanged for it.
+       circuit is unchanged for it. The mended bank has since added one slow state, its off
+       plates' DC, which the rise bench carries (Design failures, Open weaknesses).
      - the rise bench (``make rise``, outside CI, 200 points a cycle without the squarer):
        @@RISE@@.
