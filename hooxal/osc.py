@@ -31,7 +31,7 @@ let ran = 1
 print ran
 .endc
 """
-    spice.run(setup, "osc_tran", deck, ["ran"], minutes=25)
+    spice.run(setup, "osc_tran", deck, ["ran"], minutes=45)
     return spice.read_table(setup.folder / "osc_tran.txt", 6)
 
 
