@@ -249,4 +249,8 @@ A row still open names the entry of ``signoff/pending`` that holds it.
        circuit is unchanged for it. The mended bank has since added one slow state, its off
        plates' DC, which the rise bench carries (Design failures, Open weaknesses).
      - the rise bench (``make rise``, outside CI, 200 points a cycle without the squarer):
-       @@RISE@@.
+       at tt (code 32, typical ESR, extracted) the circuit reaches 50, 90 and 99% of its final
+       312.3 mV in 112.1, 218.5 and 396.7 ms from 20.6 mV, against the model's 116.5, 235.0 and
+       345.0 ms (+3.9, +7.5 and -13.0%) and its 316.2 mV; the start-up row's time to 90% is
+       therefore the model's within 10%, on the slow side. The last percent comes later than the
+       model's. The run at slow_cold, about 3.5 CPU-hours, was not made.

@@ -648,6 +648,21 @@ circuit is unchanged. The rise bench runs the circuit's own growth from 20 mV wi
 at 200 points a cycle (0.6 CPU-s a cycle, against 0.86 for the whole circuit at 100), and the
 ESR-step bench takes the same choice as a parameter (``squarer=0``).
 
+A growth tail slower than the model's
+-------------------------------------
+
+The rise bench at tt (``signoff sim outside/growth.toml rise --corner tt``, code 32, the typical
+ESR, extracted, 200 points a cycle without the squarer, 449 ms) stopped at its own check: over its
+last 300 cycles the envelope still grew at a net 0.829 kohm, 3.07% of the ESR, against the 3% at
+which the bench takes the amplitude as final. Its waveform, taken by hand through the bench's own
+functions, gives a final amplitude of 312.3 mV against the model's 316.2 mV, and times from
+20.6 mV to 50, 90 and 99% of it of 112.1, 218.5 and 396.7 ms against the model's 116.5, 235.0 and
+345.0 ms. The envelope was 304.6 mV at 300 ms, 309.5 mV at 400 ms and 312.2 mV at 440 ms, so the
+last percent creeps. That fits the bank's off plates, whose DC settles over tens of ms (Open
+weaknesses, below), but the run holds no node that shows it. The bench now runs 1.6 times the
+model's time to 99% instead of 1.3. The start-up row judges the time to 90%, which the model
+gives within 7.5%, on the slow side.
+
 Plan figures against simulation
 -------------------------------
 

@@ -19,8 +19,10 @@ BLOCK_CYCLES = 10
 FINAL_CYCLES = 300
 # the tail counts as settled when its envelope moves at no more than this share of the ESR
 SETTLED_SHARE = 0.03
-# the run is made this much longer than the model's time to the last share
-RUN_MARGIN = 1.3
+# the run is made this much longer than the model's time to the last share; at 1.3 times the
+# circuit's tail at tt still moved at 3.1% of the ESR, since its last percent comes later than
+# the model's
+RUN_MARGIN = 1.6
 # Rneg(A) points below the regulated part, for the model's envelope from the start
 CURVE_AMPLITUDES = (0.02, 0.03, 0.05, 0.1, 0.15, 0.25)
 

@@ -89,7 +89,9 @@ against 291.0 kohm by AC at mid code at slow_cold. A step of the ESR from 30 to 
 52 ms against 51 ms from the loop's linearisation, then crept instead of settling, so its printed
 overshoot of 19.7% is not established. Full-scale trim code changes at slow_cold (`make
 codestep`) settle within 49.6 ms and lose no clock edge; the production procedure waits 60 ms.
-The circuit's own growth from 20 mV (`make rise`, outside CI): @@RISEREADME@@.
+The circuit's own growth from 20 mV at tt (`make rise`, outside CI, extracted) reaches 90% of
+its final amplitude in 218.5 ms against the model's 235.0 ms and 99% in 396.7 ms against
+345.0 ms; the slow_cold run was not made.
 
 ## Design
 
