@@ -20,8 +20,7 @@ def transient(setup, code, esr, start, kick, leak=0.0):
 Xxtal xo xi crystal esr={esr:g} kick={kick:.6g}
 {f"Ileak xi 0 {leak:.6g}" if leak else ""}
 .ic {ics}
-* KLU factors the whole circuit's matrix about a fifth faster than the default solver
-.options method=trap klu
+.options method=trap
 .save v(xi) v(xo) v(clk) v(xdut.vbcore) v(xdut.xcore.xs) i(Vdd)
 .tran {step:.6e} {stop:.6e} 0 {step:.6e}
 .control
